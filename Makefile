@@ -1,10 +1,13 @@
 # ASCUL under-voltage lockout
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple psrr gating bias release
+CROSSINGS := ss_lowres_cold ff_highres_hot ss_hot ff_cold
+CROSSING_BENCHES := trim trimrange function ramp
 
-.PHONY: all typical test pytest signoff pending clean
+.PHONY: all typical layout test pytest signoff pending crossings clean
 
 all: typical
 
@@ -15,7 +18,10 @@ typical:
 		signoff sim signoff/ascul.toml $$bench --corner tt || status=1; \
 	done; exit $$status
 
-test: pytest signoff pending
+layout:
+	$(PYTHON_EXE) layout/ascul_layout.py
+
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +35,15 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Outside CI: the corner combinations that the five corners leave out. A miss
+# is printed and recorded in build/crossings/summary.txt, and make goes on.
+crossings:
+	@mkdir -p build/crossings; : > build/crossings/summary.txt; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/crossings/ascul_crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$corner-$$bench 2>&1 | tee -a build/crossings/summary.txt; \
+	done; done
 
 clean:
 	rm -rf build .pytest_cache

@@ -3,7 +3,7 @@
 import sys
 
 import uvlo
-from model import measure
+from model import divider, measure
 
 HIGH_V = 3.2
 LOW_V = 2.5
@@ -13,12 +13,13 @@ WATCH_S = 40e-6
 
 
 def main():
-    code, _ = uvlo.trimmed_code()
+    code, untrimmed = uvlo.trimmed_code()
     if code is None:
         uvlo.report("delay_us", None, missing=1000.0)
         return 0
-    temp = float(uvlo.environment()["SIGNOFF_TEMP"])
-    _, falling = uvlo.thresholds("falling_threshold", code, temp)
+    temp = uvlo.temperature()
+    expected = divider.scaled_rising(code, untrimmed)
+    _, falling, _ = uvlo.windowed("falling_threshold", code, temp, expected)
     if falling is None:
         uvlo.report("delay_us", None, missing=1000.0)
         return 0
@@ -27,10 +28,8 @@ def main():
     stop = start + EDGE_S + WATCH_S
     stimulus = (f"VSUP VSUP 0 PWL(0 0 20u {HIGH_V} {start:.9g} {HIGH_V} "
                 f"{start + EDGE_S:.9g} {LOW_V} {stop:.9g} {LOW_V})\n{uvlo.pins(code)}")
-    analysis = (f"tran 0.02u {stop:.9g} 0 0.2u uic\n"
-                "wrdata @DATA@ v(vbat) v(out)")
-    waves = uvlo.run("fall", uvlo.deck(f"falling response at code {code}", stimulus, analysis, temp),
-                     ["vbat", "out"])
+    analysis = f"tran 0.02u {stop:.9g} 0 0.2u uic\n@WRDATA@"
+    waves = uvlo.run("fall", uvlo.deck(f"falling response at code {code}", stimulus, analysis, temp))
     time, vbat, out = waves["time"], waves["vbat"], waves["out"]
 
     if measure.value_at(time, out, start) < HIGH_V - 0.3:

@@ -23,13 +23,12 @@ def main():
     if code is None:
         uvlo.report("out_max_v", None, missing=9.0)
         return 0
-    temp = float(uvlo.environment()["SIGNOFF_TEMP"])
+    temp = uvlo.temperature()
     highest = 0.0
     for name, points in PATHS.items():
         stimulus = f"VSUP VSUP 0 {uvlo.pwl(points)}\n{uvlo.pins(code)}"
-        analysis = f"tran 0.02u {points[-1][0]:.9g} 0 0.2u uic\nwrdata @DATA@ v(vbat) v(out)"
-        waves = uvlo.run(name, uvlo.deck(f"fast edge {name} at code {code}", stimulus, analysis, temp),
-                         ["vbat", "out"])
+        analysis = f"tran 0.02u {points[-1][0]:.9g} 0 0.2u uic\n@WRDATA@"
+        waves = uvlo.run(name, uvlo.deck(f"fast edge {name} at code {code}", stimulus, analysis, temp))
         peak = float(np.max(waves["out"]))
         print(f"note: {name} highest output {peak:.4f} V")
         highest = max(highest, peak)

@@ -15,15 +15,6 @@ CLOAD OUT 0 2p
 .control
 set num_threads=1
 tran 0.1u 400u 0 1u uic
-meas tran supply avg i(vsup) from=300u to=400u
-meas tran out_end find v(out) at=400u
-let current_ua = -supply*1e6
-echo "note: output at the end of the run $&out_end V"
-if out_end gt 3.3
-  echo "current_ua = $&current_ua"
-else
-  echo "note: the output is not high, so the current is not the specified one"
-  echo "current_ua = 1000"
-end
+wrdata iq.txt v(vbat) i(vsup) v(out) v(xdut.xcore.vreg) v(xdut.xcore.trip) v(xdut.xcore.hyst)
 .endc
 .end

@@ -16,13 +16,12 @@ def main():
     trimmed = code is not None
     if not trimmed:
         code = divider.CODE_MID
-    temp = float(uvlo.environment()["SIGNOFF_TEMP"])
+    temp = uvlo.temperature()
     stop = RAMP_S + 20e-6
     stimulus = f"VSUP VSUP 0 PWL(0 0 {RAMP_S:.9g} {RAMP_V} {stop:.9g} {RAMP_V})\n{uvlo.pins(code)}"
-    analysis = (f"tran 0.05u {stop:.9g} 0 0.2u uic\n"
-                "wrdata @DATA@ v(vbat) v(out) v(xdut.xcore.xbias.nr) v(xdut.xcore.vreg)")
+    analysis = (f"tran 0.05u {stop:.9g} 0 0.2u uic\n@WRDATA@")
     waves = uvlo.run("ramp", uvlo.deck(f"power-up ramp at code {code}", stimulus, analysis, temp),
-                     ["vbat", "out", "nr", "vreg"])
+                     extra={"nr": "v(xdut.xcore.xbias.nr)"})
     time, vbat, out = waves["time"], waves["vbat"], waves["out"]
 
     # The output rows hold for a trimmed part only, so an untrimmed run fails them.

@@ -27,9 +27,8 @@ def toggles(name, points, code, temp):
     stimulus = (f"VSUP VSUP VRIPPLE {uvlo.pwl(points)}\n"
                 f"VRIP VRIPPLE 0 SIN(0 {AMPLITUDE_V} {FREQUENCY_HZ:g} {start:.9g})\n"
                 f"{uvlo.pins(code)}")
-    analysis = f"tran 5n {stop:.9g} 0 20n uic\nwrdata @DATA@ v(vbat) v(out)"
-    waves = uvlo.run(name, uvlo.deck(f"ripple {name} at code {code}", stimulus, analysis, temp),
-                     ["vbat", "out"])
+    analysis = f"tran 5n {stop:.9g} 0 20n uic\n@WRDATA@"
+    waves = uvlo.run(name, uvlo.deck(f"ripple {name} at code {code}", stimulus, analysis, temp))
     window = waves["time"] >= start
     time, out = waves["time"][window], waves["out"][window]
     level = "high" if out[0] > CENTRE_V / 2 else "low"
@@ -43,7 +42,7 @@ def main():
         print("note: untrimmed part, counted as one toggle")
         print("toggles = 1")
         return 0
-    temp = float(uvlo.environment()["SIGNOFF_TEMP"])
+    temp = uvlo.temperature()
     total = 0
     for name, points in PATHS.items():
         edges, level = toggles(name, points, code, temp)

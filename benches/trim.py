@@ -1,8 +1,9 @@
-"""Trimmed thresholds: trim at 27 C, then both thresholds at the row's temperature."""
+"""Trimmed thresholds: trim at 27 C, then both quasi-static thresholds at the row's temperature."""
 
 import sys
 
 import uvlo
+from model import divider
 
 
 def main():
@@ -11,9 +12,11 @@ def main():
         uvlo.report("rise_v", None, missing=0.0)
         uvlo.report("hysteresis_v", None, missing=0.0)
         return 0
-    temp = float(uvlo.environment()["SIGNOFF_TEMP"])
-    rise, fall = uvlo.thresholds("trimmed", code, temp)
+    expected = divider.scaled_rising(code, untrimmed)
+    rise, fall, _ = uvlo.windowed("trimmed", code, uvlo.temperature(), expected)
     print(f"note: untrimmed rising threshold {untrimmed:.4f} V at code 16, trim code {code}")
+    if fall is not None:
+        print(f"note: falling threshold {fall:.4f} V")
     uvlo.report("rise_v", rise, missing=0.0)
     hysteresis = None if rise is None or fall is None else rise - fall
     uvlo.report("hysteresis_v", hysteresis, missing=0.0)

@@ -1,19 +1,22 @@
-"""Rising threshold at every trim code, and the range and steps it gives."""
+"""Quasi-static rising threshold at every trim code, and the range and steps it gives."""
 
 import sys
 
 import uvlo
 from model import divider, measure
 
-# 20 mV/us keeps the 32 ramps inside one minute. The trip path's lag adds the
-# same few tens of mV to every code, so ratios between codes barely move.
-RATE_V_PER_S = 20e3
-
 
 def main():
-    temp = float(uvlo.environment()["SIGNOFF_TEMP"])
-    codes = range(divider.CODE_MIN, divider.CODE_MAX + 1)
-    rises = uvlo.rising_thresholds("codes", list(codes), temp, RATE_V_PER_S)
+    temp = uvlo.temperature()
+    mid, _, _ = uvlo.untrimmed("mid", divider.CODE_MID, temp)
+    codes = list(range(divider.CODE_MIN, divider.CODE_MAX + 1))
+    rises = {code: None for code in codes}
+    if mid is None:
+        print("note: no quasi-static threshold at the mid code, so no window can be placed")
+    else:
+        # each code's window comes from the divider's ratio to the mid code
+        expected = {code: divider.scaled_rising(code, mid) for code in codes}
+        rises = uvlo.rising_at_codes("codes", codes, temp, expected)
     for code in codes:
         shown = "none" if rises[code] is None else f"{rises[code]:.4f} V"
         print(f"note: code {code} rising threshold {shown}")

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,14 +19,39 @@ PIN_OHMS = "10k"
 OPEN_OHMS = "1e12"
 LOAD = "2p"
 
-# A threshold ramp starts here, below the lowest code-0 threshold of any corner,
-# once the bias has had time to start and the bias-good detector to release.
 # Every run starts with all nodes at 0 V (uic), which is the power-up state and
-# keeps res_xhigh_po away from its false operating points.
+# keeps res_xhigh_po away from its false operating points. A threshold ramp
+# starts at 2.0 V, below the lowest code-0 threshold of any corner, once the
+# bias has had time to start and the bias-good detector to release.
 RAMP_START_V = 2.0
 RAMP_TOP_V = 4.5
 START_EDGE_S = 20e-6
 SETTLE_S = 40e-6
+
+# Saved in every run, for the false-solution check and the window proofs
+VECTORS = {
+    "vbat": "v(vbat)",
+    "supply": "i(vsup)",
+    "out": "v(out)",
+    "vreg": "v(xdut.xcore.vreg)",
+    "trip": "v(xdut.xcore.trip)",
+    "hyst": "v(xdut.xcore.hyst)",
+}
+NODES = ("vbat", "out", "vreg", "trip", "hyst")
+
+# Quasi-static thresholds
+# Halving SLOW_RATE moves both thresholds by 2 mV at most (design notes). The
+# time step stays under STEP_V of VBAT on the slow segment, because the output
+# edge is fast and a reading can be off by one step.
+FAST_RATE = 10e3
+SLOW_RATE = 0.5e3
+STEP_V = 0.25e-3
+WINDOW_BELOW_V = 0.150
+WINDOW_BEYOND_V = 0.100
+PROOF_V = 0.050
+# The coarse pass reads high by the trip stage's lag at FAST_RATE (about
+# 25 mV) and by its time step, so the slow window starts this much lower.
+COARSE_LAG_V = 0.040
 
 
 class BenchError(RuntimeError):
@@ -40,12 +66,32 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def temperature():
+    return float(environment()["SIGNOFF_TEMP"])
+
+
 def pins(code):
     code = divider.check_code(code)
     lines = []
     for bit in range(5):
         level = "VBAT" if code >> bit & 1 else "0"
         lines.append(f"RTRIM{bit} TRIM{bit} {level} {PIN_OHMS}")
+    return "\n".join(lines)
+
+
+def switchable_pins():
+    return "\n".join(f"RTRIMHIGH{bit} TRIM{bit} VBAT {PIN_OHMS}\nRTRIMLOW{bit} TRIM{bit} 0 {PIN_OHMS}"
+                     for bit in range(5))
+
+
+def set_code(code):
+    """Control lines that set every TRIM pin of switchable_pins() to code."""
+    code = divider.check_code(code)
+    lines = []
+    for bit in range(5):
+        high = code >> bit & 1
+        lines.append(f"alter rtrimhigh{bit} = {PIN_OHMS if high else OPEN_OHMS}")
+        lines.append(f"alter rtrimlow{bit} = {OPEN_OHMS if high else PIN_OHMS}")
     return "\n".join(lines)
 
 
@@ -72,92 +118,180 @@ def deck(title, stimulus, analysis, temp):
     )
 
 
-def run(name, text, vectors, keys=None):
-    """Run one deck in the bench's folder and return its waveforms.
+def run(name, text, keys=None, extra=None):
+    """Run one deck in the bench's folder and return its checked waveforms.
 
-    The deck writes to @DATA@, or with keys to @DATA_key@ for each key, and the
-    waveforms come back in the same way, one set for each key.
+    The deck writes with @WRDATA@, or with keys @WRDATA_key@ after each
+    analysis, and gets back the waveforms of VECTORS and extra, one set for
+    each key.
+    A run that left the rails raises measure.FalseSolution.
     """
     folder = Path(environment()["SIGNOFF_DIR"])
     deck_path = folder / f"{name}.sp"
     paths = {key: folder / f"{name}_{key}.txt" for key in keys} if keys else {None: folder / f"{name}.txt"}
+    vectors = dict(VECTORS, **(extra or {}))
+    saved = " ".join(vectors.values())
     for key, path in paths.items():
         if path.exists():
             path.unlink()
-        text = text.replace("@DATA@" if key is None else f"@DATA_{key}@", str(path))
+        marker = "@WRDATA@" if key is None else f"@WRDATA_{key}@"
+        if marker not in text:
+            raise BenchError(f"deck {name} has no {marker}")
+        text = text.replace(marker, f"wrdata {path} {saved}")
     deck_path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
-                            capture_output=True, text=True, timeout=1200)
+                            capture_output=True, text=True, timeout=3600)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
         raise BenchError(f"ngspice failed on {deck_path}, see {name}.log")
-    waves = {key: measure.read_wrdata(path, vectors) for key, path in paths.items()}
+
+    waves = {}
+    for key, path in paths.items():
+        wave = measure.read_wrdata(path, list(vectors))
+        measure.check_solution(wave["time"], wave["vbat"], {node: wave[node] for node in NODES},
+                               wave["supply"])
+        waves[key] = wave
     return waves if keys else waves[None]
-
-
-def triangle(rate_v_per_s, fall=True):
-    """PWL of the threshold ramp: start, settle, up to 4.5 V and back."""
-    points = [(0.0, 0.0), (START_EDGE_S, RAMP_START_V), (START_EDGE_S + SETTLE_S, RAMP_START_V)]
-    ramp = (RAMP_TOP_V - RAMP_START_V) / rate_v_per_s
-    points.append((points[-1][0] + ramp, RAMP_TOP_V))
-    if fall:
-        points.append((points[-1][0] + ramp, RAMP_START_V))
-    return points
 
 
 def pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
 
 
-def rising_thresholds(name, codes, temp, rate_v_per_s):
-    """Rising threshold at each code, all codes in one ngspice run.
+def power_up():
+    """Points from 0 V to the ramp start, held while the bias starts."""
+    return [(0.0, 0.0), (START_EDGE_S, RAMP_START_V), (START_EDGE_S + SETTLE_S, RAMP_START_V)]
 
-    Each TRIM pin has a 10 kohm resistor to VBAT and one to VSS, and the one
-    that is not wanted is set open before each ramp.
+
+# Windowed ramps
+
+@dataclass
+class Window:
+    direction: str
+    start_v: float
+    end_v: float
+    fast_start: float = 0.0
+    slow_start: float = 0.0
+    slow_end: float = 0.0
+
+
+def rising_window(expected_v):
+    return Window("rise", expected_v - WINDOW_BELOW_V, expected_v + WINDOW_BEYOND_V)
+
+
+def falling_window(expected_v):
+    return Window("fall", expected_v + WINDOW_BELOW_V, expected_v - WINDOW_BEYOND_V)
+
+
+def sweep(windows, rate=SLOW_RATE):
+    """PWL points through each window: fast to its start, then slow at rate to its end.
+
+    Fills in each window's segment times and returns the points.
     """
-    points = triangle(rate_v_per_s, fall=False)
-    resistors = "\n".join(f"RTRIMHIGH{bit} TRIM{bit} VBAT {PIN_OHMS}\nRTRIMLOW{bit} TRIM{bit} 0 {PIN_OHMS}"
-                           for bit in range(5))
+    points = power_up()
+    for window in windows:
+        time, volts = points[-1]
+        window.fast_start = time
+        time += abs(window.start_v - volts) / FAST_RATE
+        points.append((time, window.start_v))
+        window.slow_start = time
+        time += abs(window.end_v - window.start_v) / rate
+        points.append((time, window.end_v))
+        window.slow_end = time
+    return points
+
+
+def read_window(wave, window):
+    """Threshold of one window, or None with a note when it proves nothing."""
+    try:
+        return measure.window_threshold(wave["time"], wave["vbat"], wave["out"], wave["hyst"],
+                                        wave["vreg"], window.fast_start, window.slow_start,
+                                        window.slow_end, window.direction, proof_v=PROOF_V)
+    except measure.WindowError as error:
+        print(f"note: {window.direction} window {window.start_v:.3f} to {window.end_v:.3f} V: {error}")
+        return None
+
+
+def transient(stop, rate=SLOW_RATE):
+    step = STEP_V / rate
+    return f"tran {step / 20:.4g} {stop:.9g} 0 {step:.4g} uic"
+
+
+def coarse_rise(name, code, temp):
+    """Rising threshold on a 10 mV/us ramp to 4.5 V, the prior of a slow reading."""
+    points = power_up()
+    points.append((points[-1][0] + (RAMP_TOP_V - RAMP_START_V) / FAST_RATE, RAMP_TOP_V))
+    stimulus = f"VSUP VSUP 0 {pwl(points)}\n{pins(code)}"
+    analysis = f"tran 0.05u {points[-1][0]:.9g} 0 0.1u uic\n@WRDATA@"
+    wave = run(name, deck(f"coarse rising threshold at code {code}, {temp} C", stimulus, analysis, temp))
+    rise, _ = measure.thresholds(wave["time"], wave["vbat"], wave["out"], after=points[2][0])
+    return rise
+
+
+def windowed(name, code, temp, rise_expected, fall=True, rate=SLOW_RATE):
+    """Quasi-static rising and falling thresholds at one code.
+
+    The windows are placed from rise_expected, and the falling one from the
+    divider's nominal ratio. Returns (rise, fall, rising window).
+    """
+    windows = [rising_window(rise_expected)]
+    if fall:
+        ratio = divider.falling_ratio(code) / divider.rising_ratio(code)
+        windows.append(falling_window(rise_expected * ratio))
+    points = sweep(windows, rate)
+    stimulus = f"VSUP VSUP 0 {pwl(points)}\n{pins(code)}"
+    analysis = f"{transient(points[-1][0], rate)}\n@WRDATA@"
+    wave = run(name, deck(f"quasi-static thresholds at code {code}, {temp} C", stimulus, analysis, temp))
+    readings = [read_window(wave, window) for window in windows]
+    return readings[0], readings[1] if fall else None, windows[0]
+
+
+def untrimmed(name, code, temp, fall=False):
+    """Quasi-static thresholds with no prior: a coarse pass places the window.
+
+    Returns (rise, fall, rising window), with None for a reading that failed.
+    """
+    coarse = coarse_rise(f"{name}_coarse", code, temp)
+    if coarse is None:
+        print(f"note: no rising threshold on the coarse ramp at code {code}")
+        return None, None, None
+    print(f"note: coarse rising threshold {coarse:.4f} V at code {code}")
+    return windowed(name, code, temp, coarse - COARSE_LAG_V, fall)
+
+
+def rising_at_codes(name, codes, temp, expected):
+    """Quasi-static rising threshold at each code, all codes in one ngspice run.
+
+    expected maps each code to the threshold its window is placed from. Each
+    TRIM pin has a 10 kohm resistor to VBAT and one to VSS, and the one that
+    is not wanted is set open before each ramp.
+    """
+    windows = {code: rising_window(expected[code]) for code in codes}
     steps = []
     for code in codes:
-        code = divider.check_code(code)
-        for bit in range(5):
-            high = code >> bit & 1
-            steps.append(f"alter rtrimhigh{bit} = {PIN_OHMS if high else OPEN_OHMS}")
-            steps.append(f"alter rtrimlow{bit} = {OPEN_OHMS if high else PIN_OHMS}")
-        steps.append(f"tran 0.05u {points[-1][0]:.9g} 0 0.25u uic")
-        steps.append(f"wrdata @DATA_{code}@ v(vbat) v(out)")
-        steps.append("destroy all")
-    stimulus = f"VSUP VSUP 0 {pwl(points)}\n{resistors}"
+        points = sweep([windows[code]])
+        steps += [f"alter @vsup[pwl] = [ {' '.join(f'{t:.9g} {v:.6g}' for t, v in points)} ]",
+                  set_code(code), transient(points[-1][0]), f"@WRDATA_{code}@", "destroy all"]
+    first = sweep([rising_window(expected[codes[0]])])
+    stimulus = f"VSUP VSUP 0 {pwl(first)}\n{switchable_pins()}"
     text = deck(f"rising thresholds at codes {codes[0]} to {codes[-1]}, {temp} C",
                 stimulus, "\n".join(steps), temp)
-    waves = run(name, text, ["vbat", "out"], keys=list(codes))
-    return {code: measure.thresholds(wave["time"], wave["vbat"], wave["out"], after=points[2][0])[0]
-            for code, wave in waves.items()}
-
-
-def thresholds(name, code, temp, rate_v_per_s=10e3, fall=True):
-    points = triangle(rate_v_per_s, fall)
-    stimulus = f"VSUP VSUP 0 {pwl(points)}\n{pins(code)}"
-    analysis = (f"tran 0.05u {points[-1][0]:.9g} 0 0.25u uic\n"
-                "wrdata @DATA@ v(vbat) v(out)")
-    waves = run(name, deck(f"thresholds at code {code}, {temp} C", stimulus, analysis, temp),
-                ["vbat", "out"])
-    return measure.thresholds(waves["time"], waves["vbat"], waves["out"], after=points[2][0])
+    waves = run(name, text, keys=list(codes))
+    return {code: read_window(waves[code], windows[code]) for code in codes}
 
 
 def trimmed_code(name="trim_search"):
-    """Measure the mid-code rising threshold at 27 C and pick the production code.
+    """Read the untrimmed quasi-static threshold at 27 C and pick the production code.
 
-    Returns (None, threshold) when no code can be chosen, so that the bench
+    Returns (None, reading) when no code can be chosen, so that the bench
     goes on and prints failing figures instead of stopping.
     """
-    rise, _ = thresholds(name, divider.CODE_MID, TRIM_TEMP, fall=False)
+    rise, _, window = untrimmed(name, divider.CODE_MID, TRIM_TEMP)
     if rise is None:
-        print("note: no rising threshold at the mid code, so the part is not trimmed")
+        print("note: no quasi-static rising threshold at the mid code, so the part is not trimmed")
         return None, None
     try:
-        return trim.choose_code(rise), rise
+        return trim.choose_code(rise, window_start_v=window.start_v), rise
     except trim.TrimError as error:
         print(f"note: {error}, so the part is not trimmed")
         return None, rise

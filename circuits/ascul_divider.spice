@@ -2,19 +2,25 @@
 
 .subckt ascul_divider VBAT VSS TRIP HYST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* res_xhigh_po units of W=1 L=11.9, 25.25 kohm at tt
-* W=1 stays clear of the narrow-width head and crowding terms. Each section
-* is drawn as N series units, interdigitated with the others, and simulated
-* as one resistor of length N*11.9 um plus the N-1 head pairs it loses
-* (0.0755 um each), which runs ten times faster than 110 unit instances.
-XRT0 VBAT section1 VSS sky130_fd_pr__res_xhigh_po W=1 L=11.90
-XRT1 section1 section2 VSS sky130_fd_pr__res_xhigh_po W=1 L=23.88
-XRT2 section2 section3 VSS sky130_fd_pr__res_xhigh_po W=1 L=47.83
-XRT3 section3 section4 VSS sky130_fd_pr__res_xhigh_po W=1 L=95.73
-XRT4 section4 top VSS sky130_fd_pr__res_xhigh_po W=1 L=191.53
-XRTOP top TRIP VSS sky130_fd_pr__res_xhigh_po W=1 L=490.92
-XRBOT TRIP hysteresis VSS sky130_fd_pr__res_xhigh_po W=1 L=383.14
-XRHYS hysteresis VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=71.78
+* res_xhigh_po units of W=1.41 L=17, 25.2 kohm at tt
+* 1.41 um is a width the kit characterises and Magic extracts as
+* res_xhigh_po_1p41. Each section is drawn as N series units, interdigitated
+* with the others, and simulated as one resistor of N*17 um plus 0.033 um for
+* each of the N-1 head pairs it lacks (2*rhead*weff/rs less the 0.0592 um
+* length offset), which runs ten times faster than 110 unit instances.
+XRT0 VBAT section1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=17.000
+XRT1 section1 section2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=34.033
+XRT2 section2 section3 VSS sky130_fd_pr__res_xhigh_po_1p41 l=68.099
+XRT3 section3 section4 VSS sky130_fd_pr__res_xhigh_po_1p41 l=136.231
+XRT4 section4 top VSS sky130_fd_pr__res_xhigh_po_1p41 l=272.495
+XRTOP top TRIP VSS sky130_fd_pr__res_xhigh_po_1p41 l=698.320
+XRBOT TRIP hysteresis VSS sky130_fd_pr__res_xhigh_po_1p41 l=545.023
+* hysteresis section, 6.5 units
+* The half unit is a paralleled pair of units. With 6 units the quasi-static
+* hysteresis of a part trimmed to code 0 fell under 0.25 V at 85 C.
+XRHYS hysteresis hysteresis_pair VSS sky130_fd_pr__res_xhigh_po_1p41 l=102.165
+XRHYSA hysteresis_pair VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=17.000
+XRHYSB hysteresis_pair VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=17.000
 
 * trim switches
 * A low TRIM pin shorts its section. Widths hold the on-resistance under 4%
@@ -34,9 +40,4 @@ XMH hysteresis HYST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.
 * 450 fF, already in inversion at the tap voltage. It gives 0.26 to 0.38 us
 * with the string at ss, under the 0.5 us that the ramp budget allows.
 XMC VSS TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads
-CW1 TRIP VSS 5f
-CW2 top VSS 3f
-CW3 hysteresis VSS 3f
 .ends ascul_divider

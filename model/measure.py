@@ -181,3 +181,105 @@ def trim_range(rises, mid_code):
         "step_max_pct": max(steps),
         "step_min_pct": min(steps),
     }
+
+
+# false solutions
+
+class FalseSolution(RuntimeError):
+    pass
+
+
+def check_solution(time, vbat, nodes, supply_current, margin_v=0.3, limit_a=1e-3, memory_s=20e-6):
+    """Raise FalseSolution where the run left the physical range.
+
+    Every saved node must stay within -margin_v and the highest VBAT of the
+    last memory_s plus margin_v, because a node can only be above VBAT by the
+    charge it kept while VBAT was higher. The supply must never draw more than
+    limit_a.
+    """
+    time, vbat = _series(time, vbat)
+    time, supply_current = _series(time, supply_current)
+    if not nodes:
+        raise ValueError("no nodes to check")
+
+    # highest VBAT over the trailing window, at every point
+    ceiling = np.empty_like(vbat)
+    first = 0
+    for index, now in enumerate(time):
+        while time[first] < now - memory_s:
+            first += 1
+        ceiling[index] = np.max(vbat[first:index + 1])
+    ceiling += margin_v
+
+    for name, values in nodes.items():
+        time, values = _series(time, values)
+        for label, bad in (("above", values > ceiling), ("below", values < -margin_v)):
+            if np.any(bad):
+                index = int(np.flatnonzero(bad)[0])
+                raise FalseSolution(
+                    f"false solution: {name} = {values[index]:.4g} V at {time[index] * 1e6:.3f} us "
+                    f"is {label} the rails (VBAT {vbat[index]:.4g} V)")
+    heavy = np.abs(supply_current) > limit_a
+    if np.any(heavy):
+        index = int(np.flatnonzero(heavy)[0])
+        raise FalseSolution(
+            f"false solution: VBAT draws {abs(supply_current[index]) * 1e3:.4g} mA at "
+            f"{time[index] * 1e6:.3f} us, over {limit_a * 1e3:g} mA")
+
+
+# quasi-static thresholds
+
+class WindowError(ValueError):
+    pass
+
+
+def window_threshold(time, vbat, out, hyst, vreg, fast_start, slow_start, slow_end, direction,
+                     proof_v=0.05):
+    """VBAT where OUT passes VBAT/2 inside the slow segment of a threshold ramp.
+
+    The reading proves its own window: OUT and HYST are in the state before
+    the edge when the slow segment starts, the output made no edge in the fast
+    segment before it, and the crossing comes at least proof_v of slow ramp
+    after the segment's start. Anything else raises WindowError.
+    """
+    if direction not in DIRECTIONS:
+        raise ValueError(f"direction must be one of {DIRECTIONS}, got {direction!r}")
+    time, vbat = _series(time, vbat)
+    for values in (out, hyst, vreg):
+        _series(time, values)
+    fast_start, slow_start, slow_end = (_number(value, "segment time")
+                                        for value in (fast_start, slow_start, slow_end))
+    # the simulator's last point may fall short of the ramp's end by rounding
+    if 0 < slow_end - time[-1] <= 1e-6 * (time[-1] - time[0]):
+        slow_end = time[-1]
+    if not time[0] <= fast_start < slow_start < slow_end <= time[-1]:
+        raise ValueError(f"segment {fast_start:g}, {slow_start:g}, {slow_end:g} is not inside "
+                         f"the record {time[0]:g}..{time[-1]:g}")
+
+    out_margin = np.asarray(out, dtype=float) - vbat / 2
+    hyst_margin = np.asarray(hyst, dtype=float) - np.asarray(vreg, dtype=float) / 2
+    before = "rise" if direction == "rise" else "fall"
+
+    # state at the slow segment's start
+    out_start = value_at(time, out_margin, slow_start)
+    hyst_start = value_at(time, hyst_margin, slow_start)
+    if direction == "rise" and not (out_start < 0 and hyst_start > 0):
+        raise WindowError(f"output not low or HYST not high at the slow start "
+                          f"({value_at(time, vbat, slow_start):.4f} V)")
+    if direction == "fall" and not (out_start > 0 and hyst_start < 0):
+        raise WindowError(f"output not high or HYST not low at the slow start "
+                          f"({value_at(time, vbat, slow_start):.4f} V)")
+
+    early = crossing(time, out_margin, 0.0, before, after=fast_start)
+    if early is not None and early <= slow_start:
+        raise WindowError(f"output edge in the fast segment at {value_at(time, vbat, early):.4f} V")
+
+    edge = crossing(time, out_margin, 0.0, before, after=slow_start)
+    if edge is None or edge > slow_end:
+        raise WindowError("no output edge inside the slow segment")
+    threshold = value_at(time, vbat, edge)
+    travel = abs(threshold - value_at(time, vbat, slow_start))
+    if travel < proof_v:
+        raise WindowError(f"crossing {threshold:.4f} V only {travel * 1e3:.1f} mV into the slow "
+                          f"segment, under {proof_v * 1e3:g} mV")
+    return threshold

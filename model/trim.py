@@ -7,6 +7,14 @@ import sys
 from model import divider
 
 
+# A reading must come from a slow window that it proves (see the benches'
+# window rule), and lie where the trim can still reach 3.00 V inside the
+# untrimmed row.
+WINDOW_PROOF_V = 0.050
+READING_MIN_V = 2.57
+READING_MAX_V = 3.45
+
+
 class TrimError(ValueError):
     pass
 
@@ -25,9 +33,15 @@ def _voltage(value, label):
     return volts
 
 
-def choose_code(rise_v, target_v=3.00, measured_code=divider.CODE_MID):
+def choose_code(rise_v, window_start_v, target_v=3.00, measured_code=divider.CODE_MID):
     rise = _voltage(rise_v, "measured rising threshold")
+    start = _voltage(window_start_v, "start of the reading's slow window")
     target = _voltage(target_v, "target threshold")
+    if rise - start < WINDOW_PROOF_V - 1e-9:
+        raise TrimError(f"reading {rise:.4f} V lies within {WINDOW_PROOF_V * 1e3:g} mV of its "
+                        f"window's start {start:.4f} V, so it proves no crossing")
+    if not READING_MIN_V <= rise <= READING_MAX_V:
+        raise TrimError(f"reading {rise:.4f} V is outside {READING_MIN_V:.2f}..{READING_MAX_V:.2f} V")
     try:
         measured_code = divider.check_code(measured_code)
     except ValueError as error:
@@ -53,13 +67,15 @@ def choose_code(rise_v, target_v=3.00, measured_code=divider.CODE_MID):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.trim",
                                      description="Pick the UVLO trim code.")
-    parser.add_argument("rise", help="untrimmed rising threshold in volts")
+    parser.add_argument("rise", help="untrimmed quasi-static rising threshold in volts")
+    parser.add_argument("--window-start", required=True,
+                        help="VBAT at the start of the reading's slow window, in volts")
     parser.add_argument("--target", default=3.00, help="target rising threshold in volts")
     parser.add_argument("--code", type=int, default=divider.CODE_MID,
                         help="code at which the threshold was measured")
     args = parser.parse_args(argv)
     try:
-        code = choose_code(args.rise, args.target, args.code)
+        code = choose_code(args.rise, args.window_start, args.target, args.code)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -11,11 +11,16 @@ from model.trim import TrimError, choose_code
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def code_for(rise, **options):
+    """Trim code of a reading whose slow window started 200 mV below it."""
+    return choose_code(rise, float(rise) - 0.2, **options)
+
+
 # divider table
 
 def test_mid_code_ratios():
     assert divider.rising_ratio(16) == pytest.approx(89 / 32)
-    assert divider.falling_ratio(16) == pytest.approx(95 / 38)
+    assert divider.falling_ratio(16) == pytest.approx(95.5 / 38.5)
     assert divider.rising_ratio(0) == pytest.approx(73 / 32)
     assert divider.rising_ratio(31) == pytest.approx(104 / 32)
 
@@ -41,34 +46,59 @@ def test_bad_code(code):
     (3.12, 13),
 ])
 def test_known_offset(rise, code):
-    assert choose_code(rise) == code
+    assert code_for(rise) == code
 
 
 def test_other_target_and_measured_code():
-    assert choose_code(3.00, target_v=3.10) == 19
-    assert choose_code(2.95, measured_code=10) == 11
+    assert code_for(3.00, target_v=3.10) == 19
+    assert code_for(2.95, measured_code=10) == 11
+    # a reading at the top code that still needs a higher threshold
+    with pytest.raises(TrimError, match="cannot reach"):
+        code_for(2.80, measured_code=31)
 
 
 def test_tie_goes_low():
-    assert choose_code(267 / 88.5) == 15
+    assert code_for(267 / 88.5) == 15
 
 
 # range ends
 
 @pytest.mark.parametrize("rise, code", [
     (2.57, 31),
-    (3.66, 0),
-    (2.5551, 31),
-    (3.6827, 0),
+    (2.60, 30),
+    (3.45, 4),
 ])
 def test_range_ends(rise, code):
-    assert choose_code(rise) == code
+    assert code_for(rise) == code
 
 
-@pytest.mark.parametrize("rise", [2.5549, 3.6828])
-def test_just_out_of_reach(rise):
-    with pytest.raises(TrimError, match="cannot reach"):
-        choose_code(rise)
+@pytest.mark.parametrize("readings, codes", [
+    ([2.57, 3.45], [31, 4]),
+    ([3.45, 2.57], [4, 31]),
+])
+def test_range_ends_in_both_orders(readings, codes):
+    assert [code_for(rise) for rise in readings] == codes
+
+
+@pytest.mark.parametrize("rise", [2.5699, 3.4501, 1.0, 9.0])
+def test_outside_the_untrimmed_row(rise):
+    with pytest.raises(TrimError, match="outside"):
+        code_for(rise)
+
+
+# window proof
+
+def test_reading_at_window_start():
+    with pytest.raises(TrimError, match="window"):
+        choose_code(3.00, 3.00)
+    with pytest.raises(TrimError, match="window"):
+        choose_code(3.00, 2.96)
+    with pytest.raises(TrimError, match="window"):
+        choose_code(2.95, 3.10)
+
+
+def test_reading_just_proves_window():
+    assert choose_code(3.00, 2.95) == 16
 
 
 # garbled measurements
@@ -80,12 +110,16 @@ def test_just_out_of_reach(rise):
     (math.inf, "not finite"),
     (-3.0, "positive"),
     (0, "positive"),
-    (1.0, "cannot reach"),
-    (9.0, "cannot reach"),
 ])
 def test_garbled(rise, reason):
     with pytest.raises(TrimError, match=reason):
-        choose_code(rise)
+        choose_code(rise, 2.8)
+
+
+@pytest.mark.parametrize("start", [None, "abc", math.nan])
+def test_garbled_window_start(start):
+    with pytest.raises(TrimError):
+        choose_code(3.0, start)
 
 
 def test_trim_error_is_value_error():
@@ -100,13 +134,13 @@ def run_cli(*args):
 
 
 def test_cli_prints_code():
-    result = run_cli("3.12")
+    result = run_cli("3.12", "--window-start", "2.93")
     assert result.returncode == 0
     assert result.stdout.strip() == "13"
 
 
 def test_cli_garbled():
-    result = run_cli("abc")
+    result = run_cli("abc", "--window-start", "2.93")
     assert result.returncode != 0
     assert "not a number" in result.stderr
     assert result.stdout == ""
