@@ -7,7 +7,7 @@ TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple ps
 CROSSINGS := ss_lowres_cold ff_highres_hot ss_hot ff_cold
 CROSSING_BENCHES := trim trimrange function ramp
 
-.PHONY: all typical layout test pytest signoff pending crossings clean
+.PHONY: all typical layout gds compare-reduced test pytest signoff pending crossings clean
 
 all: typical
 
@@ -18,10 +18,18 @@ typical:
 		signoff sim signoff/ascul.toml $$bench --corner tt || status=1; \
 	done; exit $$status
 
-layout:
+# The benches simulate the divider from build/reduced, where each chain of
+# units in Magic's extraction is one device.
+layout: gds
+	signoff extract signoff/ascul_core.toml ascul_divider
+	$(PYTHON) scripts/reduce_divider.py build/extracted/ascul_divider.spice build/reduced/ascul_divider.spice
+
+# Drawing alone, for a build that must go on where lvs fails (the layout fault),
+# because signoff extract refuses such a layout.
+gds:
 	$(PYTHON_EXE) layout/ascul_layout.py
 
-test: pytest layout signoff pending
+test: layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +52,11 @@ crossings:
 		signoff sim signoff/crossings/ascul_crossings.toml $$bench --corner $$corner --samples 0 \
 			--out build/crossings/$$corner-$$bench 2>&1 | tee -a build/crossings/summary.txt; \
 	done; done
+
+# Outside CI: thresholds and the 100 us ramp on Magic's whole divider against
+# the reduced one, at tt and ss_cold. They must agree within 1 mV and 0.1 us.
+compare-reduced: layout
+	$(PYTHON) scripts/compare_reduced.py
 
 clean:
 	rm -rf build .pytest_cache

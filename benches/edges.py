@@ -1,4 +1,4 @@
-"""Output edges of the function triangle, counted with hysteresis."""
+"""Output edges of the function triangle, counted with hysteresis, and the detector's release margin."""
 
 import os
 import sys
@@ -10,5 +10,48 @@ from model import measure  # noqa: E402
 LOW_V = 0.5
 HIGH_V = 1.5
 
-waves = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "function.txt", ["vbat", "out"])
-print(f"edges = {measure.count_edges(waves['time'], waves['out'], LOW_V, HIGH_V)}")
+# The margin is read on the rising side of the triangle at the nominal cell voltage.
+SETTLED_V = 3.6
+
+# Release level in terms of the detector's own devices: both sinks (the
+# second one matches the first) and the pull-up on BIASLOW, a quarter of the
+# reference, divided by the decision device's gain of four.
+SINKS = 2
+PULL_UP_SHARE = 1 / 16
+
+VECTORS = ["vbat", "supply", "out", "vreg", "trip", "hyst", "bg", "bgok", "copy", "sink", "reference"]
+NODES = ["vbat", "out", "vreg", "trip", "hyst", "bg", "bgok"]
+
+# Below about 0.9 V on the way down nothing conducts, so VREG and the trip
+# stage keep their charge while VBAT falls the last 0.9 V in 100 us. The
+# check remembers VBAT that long to avoid calling that a false solution.
+MEMORY_S = 120e-6
+
+
+def main():
+    waves = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "function.txt", VECTORS)
+    time = waves["time"]
+    try:
+        measure.check_solution(time, waves["vbat"], {name: waves[name] for name in NODES},
+                               waves["supply"], memory_s=MEMORY_S)
+    except measure.FalseSolution as error:
+        print(f"note: {error}")
+        return 1
+
+    print(f"edges = {measure.count_edges(time, waves['out'], LOW_V, HIGH_V)}")
+
+    settled = measure.crossing(time, waves["vbat"], SETTLED_V, "rise")
+    if settled is None:
+        print(f"note: VBAT never reached {SETTLED_V} V, so no release margin")
+        return 1
+    copy = abs(measure.value_at(time, waves["copy"], settled))
+    release = (SINKS * abs(measure.value_at(time, waves["sink"], settled))
+               + PULL_UP_SHARE * abs(measure.value_at(time, waves["reference"], settled)))
+    print(f"release_margin = {copy / release:.4g}")
+    print(f"note: at VBAT = {SETTLED_V} V the I_B copy carries {copy * 1e9:.1f} nA "
+          f"against a release level of {release * 1e9:.1f} nA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,9 +43,4 @@ XMEA EA EA VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.5
 * about 2.4 pF in two copies, since the kit bins L only up to 20 um
 XCO1 VSS VREG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCO2 VSS VREG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* wire loads
-CW1 VREG VSS 10f
-CW2 PG VSS 5f
-CW3 N1 VSS 3f
 .ends ascul_prereg

@@ -46,41 +46,7 @@ XM17 OUT DRV  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 p
 XM18 OUT HOLD VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias-good detector
-* A copy of I_B charges BG against a resistor, so BG starts discharged and
-* needs I_B near half its nominal value to reach the detector's threshold.
-* A resistor is used because it still discharges BG when VREG dips to 1 V,
-* where a VREG-gated NMOS would be off.
-* 10 x 100 um of res_xhigh_po, about 7.4 Mohm
-XM19 BG PBIAS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1  BG  RB1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR2  RB1 RB2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR3  RB2 RB3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR4  RB3 RB4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR5  RB4 RB5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR6  RB5 RB6 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR7  RB6 RB7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR8  RB7 RB8 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR9  RB8 RB9 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-XR10 RB9 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=100
-
-* detector
-* The input is a bias diode unit loaded by about I_B/20 from a narrow mirror
-* (two L=8 in series), so it trips near BG = NBIAS - 0.1 V whatever VREG is.
-* An inverter threshold would scale with VREG, and at ff_hot I_B is still a
-* quarter of nominal at VREG = 1 V, which kept BG above it during a dip.
-XM20 BGB  BG    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21 P3   PBIAS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM22 BGB  PBIAS P3   VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* BGB must read hold while I_B is still zero and VREG is coming up, so a
-* BG-gated pull-up is added. It is off once BG is up, and L=2 keeps it from
-* moving the threshold much at VREG = 2.24 V.
-XM23 BGB  BG    VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* bias-good buffer
-* minimum size, it drives only gates
-XM24 BGOK BGB VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM25 BGOK BGB VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBGOOD VREG VSS PBIAS BG BGOK BGB ascul_bgood
 
 * hold in the VBAT domain
 * HOLD is pulled up whenever BGOK is low, which includes VREG still at 0 V.
@@ -96,7 +62,5 @@ CW1 HYST VSS 5f
 CW2 X2   VSS 3f
 CW3 LA   VSS 3f
 CW4 LB   VSS 3f
-CW5 BG   VSS 5f
-CW6 DRV  VSS 3f
-CW7 BGB  VSS 2f
+CW5 DRV  VSS 3f
 .ends ascul_trip

@@ -80,6 +80,109 @@ gate included. The tap filter gives 0.26 to 0.38 us at ss, -40 C. Both were
 measured on the blocks alone with an emulated divider or trip point, the
 divider then written as 110 unit instances.
 
+Measuring a threshold
+---------------------
+
+A threshold read on a fast ramp carries the trip stage's lag: at 10 mV/us
+the rising threshold read about 25 mV high and the falling one about 13 mV
+low, which widened the hysteresis by the same amount. Every threshold row,
+the trim and the record benches now read quasi-static thresholds from
+``benches/uvlo.py``. VBAT powers up to 2.0 V in 20 us and holds there for
+40 us while the bias starts, ramps at 10 mV/us to 150 mV below the expected
+crossing, and then at 0.5 mV/us to 100 mV beyond it, with a maximum time
+step of 0.25 mV of VBAT on the slow segment. A falling window mirrors this
+from above.
+
+A reading proves its own window. OUT must be low and HYST high (for a
+falling reading the other way round) at the start of the slow segment, no
+output edge may fall in the fast segment, and the crossing must lie at least
+50 mV into the slow segment. Otherwise the run fails and its row prints a
+failing stand-in. ``tests/test_window.py`` plants an edge in the fast segment,
+which must fail, and a known crossing inside the window, which must read
+within 0.5 mV. An untrimmed reading has no prior, so it first takes a coarse
+threshold on a 10 mV/us ramp to 4.5 V and places its slow window 40 mV below
+that reading. The production trim (``model/trim.py``) takes the quasi-static
+mid-code reading with its window's start and refuses a reading within 50 mV
+of that start or outside 2.57 to 3.45 V.
+
+The ``lag`` bench reads both thresholds at the mid code at 1, 0.5 and
+0.25 mV/us. Halving the rate from 0.5 to 0.25 mV/us moved the rising
+threshold by 1.78 mV and the falling one by -0.85 mV at tt, and by
+1.73 mV and -1.03 mV at ss_cold (``signoff sim signoff/ascul.toml lag
+--corner tt`` and ``--corner ss_cold``, on the schematic with the settings of
+the section below and the first bias-good detector).
+
+Simulator settings and false solutions
+--------------------------------------
+
+res_xhigh_po's voltage coefficient makes its body resistance negative a few
+hundred volts from its operating range, and Newton can land there. Every run
+sets ``reltol=1e-4 method=gear``, and every transient bench passes its saved
+waveforms through ``model.measure.check_solution``. A node outside -0.3 V to
+the trailing maximum of VBAT + 0.3 V, or more than 1 mA drawn from VBAT after
+the first 20 us, fails the run with a message naming a false solution, and
+the run gives no figure. ``tests/test_window.py`` runs the check on two
+recorded waveforms, ``tests/cases/solution_clean.txt``, which must pass, and
+``tests/cases/solution_supply_draw.txt``, which must fail. Both are written by
+``scripts/record_solution_cases.py``, which reruns the deck of an ``iq`` run
+at tt, as it is and with a 2 kohm load planted on VBAT.
+
+Hysteresis
+----------
+
+Read quasi-statically, the hysteresis lost the 20 to 40 mV of lag that the
+fast ramps had added, and the divider alone gives
+H = 3.00 V x [1 - 32(c + 73 + h)/((32 + h)(c + 73))] after trim to 3.00 V at
+code c, with h units in the hysteresis section. With h = 6 that is 0.266 V at
+code 0, under the 0.27 V we wanted as a floor above the row's 0.25 V, so the
+section grew by half a unit. The extra half is a pair of equal units in
+parallel, in series with the six, so every unit in the array stays the same.
+With h = 6.5 the divider gives 0.284 V at code 0, 0.324 V at code 16 and
+0.351 V at code 31.
+
+The ``hysteresis`` bench forces codes 0, 16 and 31 on the untrimmed part,
+reads both quasi-static thresholds, and prints the hysteresis beside the
+divider's figure at the measured rising threshold. Runs of ``signoff sim
+signoff/ascul.toml hysteresis --corner CORNER --at temp=-40,27,85`` on the
+schematic with the first bias-good detector, measured / divider in mV, with
+the gap in brackets:
+
+======== ====== ================== ================== ==================
+Corner   Temp   Code 0             Code 16            Code 31
+======== ====== ================== ================== ==================
+tt        -40 C 232 / 235 (-3.2)   320 / 326 (-6.0)   403 / 412 (-8.4)
+tt         27 C 226 / 234 (-7.9)   314 / 325 (-11.2)  396 / 410 (-14.3)
+tt         85 C 218 / 234 (-16.5)  303 / 325 (-22.1)  383 / 410 (-27.3)
+ss_cold   -40 C 236 / 239 (-2.4)   326 / 332 (-5.1)   411 / 418 (-7.3)
+ss_cold    27 C 231 / 237 (-6.4)   320 / 329 (-9.5)   403 / 416 (-12.8)
+ss_cold    85 C 223 / 236 (-13.1)  310 / 328 (-18.0)  392 / 414 (-22.1)
+ff_hot    -40 C 228 / 233 (-4.5)   316 / 323 (-7.2)   397 / 408 (-10.1)
+ff_hot     27 C 223 / 233 (-10.3)  310 / 324 (-14.2)  391 / 408 (-17.7)
+ff_hot     85 C 212 / 234 (-22.2)  296 / 325 (-29.4)  375 / 410 (-35.9)
+sf        -40 C 222 / 223 (-1.4)   304 / 310 (-6.0)   383 / 391 (-8.3)
+sf         27 C 214 / 222 (-8.6)   295 / 309 (-13.4)  372 / 389 (-16.9)
+sf         85 C 198 / 222 (-23.6)  277 / 308 (-31.6)  350 / 389 (-38.7)
+fs        -40 C 243 / 247 (-3.7)   336 / 343 (-6.5)   423 / 432 (-9.0)
+fs         27 C 238 / 246 (-7.5)   331 / 342 (-10.6)  418 / 431 (-13.4)
+fs         85 C 232 / 246 (-13.7)  323 / 342 (-18.5)  409 / 431 (-22.7)
+======== ====== ================== ================== ==================
+
+The gap grows with temperature and with the hysteresis itself, to -39 mV at
+sf, 85 C, code 31, about 10% of H. Its cause is the first inverter's finite
+gain, about 80 near its switching point, read from the code 31 waveform of
+that run. On the rising edge the loop through the hysteresis switch
+regenerates once HYST has fallen to about 0.8 V, where the switch leaves
+triode, at TRIP = 1.028 V. On the falling edge HYST creeps up from VSS as TRIP
+comes down, and the loop regenerates only once the switch conducts, near
+HYST = 0.4 V, at TRIP = 1.033 V. While HYST creeps up, the switch already
+shunts part of the hysteresis section in weak inversion, so the off-state
+tap ratio falls from 0.3485 to 0.3471 just before the edge. Both effects
+raise the falling threshold, and both grow as the switch's threshold voltage
+drops with temperature. The trimmed rows include the gap, and
+hysteresis_trimmed is met at every corner and temperature (see the results in
+the README). Driving the switch from a full-swing node would remove most of
+the gap, at the cost of pushing code 31 to the divider's 0.351 V.
+
 Failures and fixes
 ------------------
 
@@ -198,3 +301,36 @@ Trim steps in the right reference
   untrimmed mid-code threshold, so steps are now taken in percent of the
   mid-code threshold, the same reference as the range. They read 1.15 to
   1.29% at the largest and 0.96 to 1.04% at the smallest over the corners.
+
+False solution at ff, high resistors, 85 C
+  With ngspice's default reltol, one 0.25 us step at code 26 of the trim
+  range took the divider's nodes to about -2000 V, VBAT drew 8 mA through its
+  10 ohm source, and the output never rose, so the range rows failed on a code
+  that works. res_xhigh_po's voltage coefficient turns its body negative at
+  hundreds of volts and Newton landed there. Every run now sets
+  reltol=1e-4, and every transient bench checks its saved nodes and supply
+  current and refuses a run that leaves the rails.
+
+False solutions left at reltol=1e-4
+  The check then caught two more. ``trimrange`` at ss with low resistors,
+  -40 C (``make crossings``) put TRIP at 3136 V on the power-up edge of
+  code 1 and VREG at 3.2 V with VBAT at 1.9 V, and ``trimrange`` at tt took
+  HYST to -0.30 V at 18.3 us on the same edge. Both runs used the trapezoidal
+  method with a 0.5 us maximum step. With ``method=gear`` both runs are clean
+  and take the same time, and ``trimrange`` at tt reads 17.887, 16.717,
+  1.180 and 1.096% against 17.89, 16.72, 1.18 and 1.10% of the last clean
+  trapezoidal run. Every run now sets ``reltol=1e-4 method=gear``.
+
+Hysteresis section half a unit short
+  With six units the divider gives 0.266 V of hysteresis at code 0 after
+  trim, and the quasi-static readings at 85 C lie 13 to 24 mV under the
+  divider (see Hysteresis above), which left code 0 near the row's 0.25 V.
+  The section now has six units and a paralleled pair.
+
+A deck rerun by hand reads differently
+  A bench deck rerun with plain ``ngspice -b`` in its run folder starts with
+  no compatibility mode, where signoff's runs select ``hs a``, and the
+  mid-code threshold at ss with low resistors, -40 C moved by 23 mV. Scratch
+  comparisons are made with ``signoff sim`` only. The false-solution cases in
+  tests/cases/ were recorded by such a rerun, which is harmless for them,
+  because they test the check and not the circuit.

@@ -1,0 +1,44 @@
+"""Divider placement in the layout script, checked without drawing."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "ascul_layout.py"
+spec = importlib.util.spec_from_file_location("ascul_layout", SCRIPT)
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+
+
+def placement():
+    groups = layout.divider_groups()
+    rows, columns, grid = layout.divider_placement([group[3] for group in groups])
+    return groups, rows, columns, grid
+
+
+def test_every_unit_is_placed_once():
+    groups, rows, columns, grid = placement()
+    assert len(grid) == rows * columns
+    for k, group in enumerate(groups):
+        assert sum(owner == k for owner in grid.values()) == group[3]
+
+
+@pytest.mark.parametrize("section", [name for name, *_ in layout.SECTIONS])
+def test_section_centroid_within_half_a_pitch(section):
+    groups, rows, columns, grid = placement()
+    mine = [place for place, k in grid.items() if k is not None and groups[k][0] == section]
+    row = sum(r for r, _ in mine) / len(mine)
+    column = sum(c for _, c in mine) / len(mine)
+
+    # pitches are one unit along each axis of the grid
+    assert abs(row - (rows - 1) / 2) < 0.5
+    assert abs(column - (columns - 1) / 2) < 0.5
+
+
+def test_chains_visit_every_unit():
+    groups, rows, columns, grid = placement()
+    chains = layout.section_chains(grid, groups)
+    for k, (_, runs) in enumerate(chains):
+        visited = [(r, c) for r, order, _ in runs for c in order]
+        assert sorted(visited) == sorted(place for place, owner in grid.items() if owner == k)
