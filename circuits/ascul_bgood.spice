@@ -49,15 +49,35 @@ XMPU BIASLOW PULL VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58
 XCBL BIASLOW VREG BIASLOW VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * supply check
-* A PMOS and an NMOS diode in series only conduct once VREG passes their two
-* gate voltages at a few nA, about 1.5 V at tt. Their current pulls SUPPLYOK
-* up against an eighth of the reference, and XMSL keeps it to a quarter of
-* the reference however high VREG goes.
-XMSP SA SA VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN SA SA SN VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSL SN REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSM SUPPLYOK SA VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSD SUPPLYOK REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VREG is good once it passes a PMOS and an NMOS gate voltage and some
+* overdrive, about 1.6 V at tt, 27 C. Ten copies of the two-diode stack's
+* current pull SX down against a chain of PMOS whose gates sit on VSS, which
+* needs only one gate voltage. Below the stack's two gate voltages the chain
+* wins, so SX starts high (supply low) from 0 V, and when VREG falls fast and
+* couples SA below VSS, the mirror turns off and SX stays high. The two gate
+* voltages give the level about -5 mV/K: near 1.95 V at ss, -40 C and near
+* 1.2 V at ff, 85 C, between a dip to 1 V and the 2.0 V release (DC sweeps of
+* this block alone in the design notes).
+XMSP SA SA VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN SA SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM SX SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 14 PMOS of W=0.5 L=20 in series, 0.5/280 in all, gates on VSS
+XMSU1 PU1 VSS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU2 PU2 VSS PU1 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU3 PU3 VSS PU2 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU4 PU4 VSS PU3 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU5 PU5 VSS PU4 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU6 PU6 VSS PU5 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU7 PU7 VSS PU6 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU8 PU8 VSS PU7 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU9 PU9 VSS PU8 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU10 PU10 VSS PU9 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU11 PU11 VSS PU10 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU12 PU12 VSS PU11 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU13 PU13 VSS PU12 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMSU14 SX VSS PU13 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMXP SUPPLYOK SX VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMXN SUPPLYOK SX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIP SUPPLYLOW SUPPLYOK VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN SUPPLYLOW SUPPLYOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
