@@ -50,40 +50,65 @@ XCBL BIASLOW VREG BIASLOW VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.
 
 * supply check
 * VREG is good once it passes a PMOS and an NMOS gate voltage and some
-* overdrive, about 1.6 V at tt, 27 C. Ten copies of the two-diode stack's
+* overdrive, about 1.64 V at tt, 27 C. Four copies of the two-diode stack's
 * current pull SX down against a chain of PMOS whose gates sit on VSS, which
 * needs only one gate voltage. Below the stack's two gate voltages the chain
 * wins, so SX starts high (supply low) from 0 V, and when VREG falls fast and
 * couples SA below VSS, the mirror turns off and SX stays high. The two gate
-* voltages give the level about -5 mV/K: near 1.95 V at ss, -40 C and near
-* 1.2 V at ff, 85 C, between a dip to 1 V and the 2.0 V release (DC sweeps of
-* this block alone in the design notes).
-XMSP SA SA VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN SA SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSM SX SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 14 PMOS of W=0.5 L=20 in series, 0.5/280 in all, gates on VSS
-XMSU1 PU1 VSS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU2 PU2 VSS PU1 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU3 PU3 VSS PU2 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU4 PU4 VSS PU3 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU5 PU5 VSS PU4 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU6 PU6 VSS PU5 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU7 PU7 VSS PU6 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU8 PU8 VSS PU7 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU9 PU9 VSS PU8 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU10 PU10 VSS PU9 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU11 PU11 VSS PU10 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU12 PU12 VSS PU11 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU13 PU13 VSS PU12 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMSU14 SX VSS PU13 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XMXP SUPPLYOK SX VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* voltages give the level about -5 mV/K: near 2.04 V at ss, -40 C and near
+* 1.23 V at ff, 85 C, above a dip to 1 V (DC and dip runs of this block alone
+* in the design notes). The devices on SA are short so that SA, with about
+* 8 um2 of gate on it, follows VREG within 0.6 us on a dip; at L=20 it lagged
+* by milliseconds and the hold never came back on a fast dip.
+* stack and mirror: W=0.42 L=3, short for speed; the mirror's four units
+* against the chain set the level
+XMSP SA SA VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN SA SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSM SX SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=3 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 24 PMOS of W=0.42 L=4 in series, 0.42/96 in all, gates on VSS; fewer
+* devices put the level at ss, -40 C above 2.1 V, more drop it under 1 V at
+* ff, 85 C
+XMSU1 PU1 VSS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU2 PU2 VSS PU1 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU3 PU3 VSS PU2 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU4 PU4 VSS PU3 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU5 PU5 VSS PU4 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU6 PU6 VSS PU5 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU7 PU7 VSS PU6 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU8 PU8 VSS PU7 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU9 PU9 VSS PU8 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU10 PU10 VSS PU9 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU11 PU11 VSS PU10 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU12 PU12 VSS PU11 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU13 PU13 VSS PU12 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU14 PU14 VSS PU13 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU15 PU15 VSS PU14 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU16 PU16 VSS PU15 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU17 PU17 VSS PU16 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU18 PU18 VSS PU17 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU19 PU19 VSS PU18 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU20 PU20 VSS PU19 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU21 PU21 VSS PU20 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU22 PU22 VSS PU21 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU23 PU23 VSS PU22 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU24 SX VSS PU23 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* SX moves slowly near the level. The inverter's PMOS is long, so that while
+* SX passes mid-rail it draws tens of nA from VREG and not microamps, which
+* pulled VREG down in dropout and made the check chatter; its NMOS stays
+* short, so a dip turns SUPPLYOK off fast.
+XMXP SUPPLYOK SX VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMXN SUPPLYOK SX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIP SUPPLYLOW SUPPLYOK VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN SUPPLYLOW SUPPLYOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * joined hold
-XMJP1 JOIN SUPPLYLOW VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMJP2 BGOK BIASLOW JOIN VREG sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-ups are weak, so BGOK rises in about a microsecond on release.
+* BGOK drives the long gates of the VBAT-side hold, about 0.1 pF, and charging
+* that fast from VREG in dropout dipped VREG by 30 mV, which brought the
+* supply check back and made BGOK chatter near its release at ss, -40 C. The
+* pull-downs stay short, so the hold comes back fast.
+XMJP1 JOIN SUPPLYLOW VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMJP2 BGOK BIASLOW JOIN VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMJN1 BGOK BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJN2 BGOK SUPPLYLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP BGB BGOK VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
