@@ -10,6 +10,12 @@ from model import measure  # noqa: E402
 LOW_V = 0.5
 HIGH_V = 1.5
 
+# BGOK is counted as a fraction of VREG, and only while VREG is above 1 V:
+# below that the pre-regulator has not started and BGOK floats.
+HOLD_VREG_V = 1.0
+HOLD_LOW = 0.3
+HOLD_HIGH = 0.7
+
 # The margin is read on the rising side of the triangle at the nominal cell voltage.
 SETTLED_V = 3.6
 
@@ -39,6 +45,9 @@ def main():
         return 1
 
     print(f"edges = {measure.count_edges(time, waves['out'], LOW_V, HIGH_V)}")
+    powered = waves["vreg"] > HOLD_VREG_V
+    share = waves["bgok"][powered] / waves["vreg"][powered]
+    print(f"hold_edges = {measure.count_edges(time[powered], share, HOLD_LOW, HOLD_HIGH)}")
 
     settled = measure.crossing(time, waves["vbat"], SETTLED_V, "rise")
     if settled is None:

@@ -68,17 +68,113 @@ the plan allows.
 Trip stage
 ----------
 
-The ``release`` bench ramps VBAT from 0 to 2.4 V in 1 ms and reads where the
-bias-good detector lets go (BGOK above VREG/2): 1.190 V at tt, 1.356 V at
-ss_cold, 1.052 V at ff_hot, 1.255 V at sf and 1.075 V at fs, all below the
-2.0 V that the lowest trim code needs. The output stays below 1 mV up to
-2.4 V at every corner.
-
 The first inverter's output (HYST) comes to about 18 fF while high and 32 fF
 near VSS, where the trip NMOS is in triode, wire load and the divider's switch
 gate included. The tap filter gives 0.26 to 0.38 us at ss, -40 C. Both were
 measured on the blocks alone with an emulated divider or trip point, the
 divider then written as 110 unit instances.
+
+Bias-good detector
+------------------
+
+The detector holds OUT low and resets the level shifter until two things are
+true: a copy of I_B beats a reference current, and VREG has the headroom that
+the trip stage needs. Either one alone brings the hold back. It has no
+resistor, so no hand count of the res_xhigh_po temperature coefficient that
+ngspice drops is needed for it.
+
+Release on current. A PMOS copy of the core's diode (W=4 L=8, four times the
+core unit's area) feeds BG, against two NMOS sinks that each carry an eighth of
+a reference current. The reference is twelve long PMOS in series with their
+gates on VSS, about 50 nA at VREG = 2.2 V, with no I_B and no resistor in it.
+The excess of the copy over the sinks flows into a diode on BG, and four copies
+of that diode pull BIASLOW down against a sixteenth of the reference. Once
+released, BGB switches the second sink off, so I_B must fall to about half its
+release level before the hold comes back: that is the detector's hysteresis.
+The release level at the settled point is therefore two sinks plus a
+sixteenth of the reference, and the ``function`` bench prints the copy over
+that level at VBAT = 3.6 V on the rising side of its triangle as
+``release_margin``.
+
+The margin on 30 mismatch samples, from ``signoff sim signoff/ascul.toml
+function --corner CORNER --samples 30 --at temp=-40,85`` on the schematic
+(run on 2026-12-25, with the supply check below), nominal beside the samples:
+
+========= ====== ========= ======= ======= ======== ======= =================
+Corner    Temp   Nominal   Mean    Sigma   Lowest   Highest (mean - 4)/sigma
+========= ====== ========= ======= ======= ======== ======= =================
+tt         -40 C 6.90      7.17    0.99    4.92     9.19    3.2
+tt          85 C 21.2      21.7    1.69    17.5     25.2    10.4
+ss_cold    -40 C 6.33      6.59    0.94    4.49     8.49    2.8
+ss_cold     85 C 19.8      20.2    1.64    16.3     23.7    9.9
+ff_hot     -40 C 7.91      8.20    1.10    5.69     10.4    3.8
+ff_hot      85 C 23.7      24.2    1.79    19.8     28.0    11.3
+========= ====== ========= ======= ======= ======== ======= =================
+
+The settled I_B is at least four times the release current on every sample,
+the lowest being 4.49 at ss, -40 C. Every sample gives two output edges and
+two BGOK edges (``function.hold_edges``, counted while VREG is above 1 V).
+
+Mismatch sample 22 is kept as a named case: with the first detector (a
+7.4 Mohm res_xhigh_po load against a fixed trip level) it held OUT low to
+VBAT = 4.16 V at tt and at ss_cold, -40 C and then toggled it every 2 us. In
+the runs above it reads margins of 8.15 (tt, -40 C, copy 163.4 nA against
+20.0 nA) and 7.55 (ss_cold, -40 C, 145.3 nA against 19.3 nA), with two
+edges of OUT and of BGOK.
+
+Supply check. VREG is good once it passes the two gate voltages of a PMOS and
+an NMOS diode in series plus some overdrive: four copies of that stack's
+current pull SX down against 24 PMOS in series with their gates on VSS, which
+need one gate voltage only. Below the stack's two gate voltages the chain wins,
+so SX starts high (supply low) from 0 V. The devices on SA are short
+(W=0.42 L=3) so that SA follows VREG in well under a microsecond. Scratch
+transient runs of the block alone (VREG from 0 to 2.2 V in 1 ms, a 1 us fall
+to 1.0 V held for 5 us, then from 2.2 V to 0 in 1 ms, PBIAS on VREG so that
+only the supply check decides) gave these VREG levels where SUPPLYLOW lets go
+on the rise and comes back on the fall, and the time from the start of the
+1 us dip until SUPPLYLOW is high:
+
+========= ====== ============= ============= =============
+Corner    Temp   Release       Hold          Dip caught
+========= ====== ============= ============= =============
+tt         -40 C 1.952 V       1.944 V       1.55 us
+tt          27 C 1.645 V       1.632 V       1.53 us
+tt          85 C 1.334 V       1.312 V       1.50 us
+ss         -40 C 2.039 V       2.031 V       1.54 us
+ss          27 C 1.734 V       1.720 V       1.63 us
+ss          85 C 1.430 V       1.408 V       1.54 us
+ff         -40 C 1.866 V       1.858 V       1.63 us
+ff          27 C 1.558 V       1.544 V       1.57 us
+ff          85 C 1.232 V       1.207 V       1.53 us
+sf         -40 C 1.914 V       1.905 V       1.50 us
+sf          27 C 1.589 V       1.572 V       1.51 us
+sf          85 C 1.193 V       1.147 V       1.53 us
+fs         -40 C 1.987 V       1.980 V       1.57 us
+fs          27 C 1.693 V       1.681 V       1.59 us
+fs          85 C 1.411 V       1.394 V       1.54 us
+========= ====== ============= ============= =============
+
+The level falls about 5 mV/K, because it is made of two gate voltages. Every
+level attempted with this topology (longer and shorter stacks, other sink
+ratios, an NMOS chain with a PMOS mirror) drifted by 4 to 5 mV/K, and a level
+moved down to help the cold end fell under 1 V at ff, 85 C, where the dip to
+1 V must still be caught. So the level sits at 2.04 V at ss, -40 C, and the
+detector there releases at VBAT = 2.054 V, 54 mV above the 2.0 V that the plan
+gives. The lowest threshold it must let through at that corner is the falling
+threshold of code 0, about 2.27 V (rising 2.555 V less 0.28 V of hysteresis),
+so the trim range is still measured as a crossing.
+
+The ``release`` bench ramps VBAT from 0 to 2.4 V in 1 ms and back and reads
+where BGOK passes VREG/2 (``signoff sim signoff/ascul.toml release --corner
+CORNER`` on the schematic, 2026-12-25): release at 1.657 V and hold at
+1.641 V at tt, 2.054 / 2.040 V at ss_cold, 1.247 / 1.216 V at ff_hot,
+1.601 / 1.581 V at sf and 1.705 / 1.691 V at fs. The output stays under 1 mV
+up to 2.4 V at every corner. On 30 mismatch samples
+(``--samples 30``) the release lies at 2.014 to 2.128 V (sigma 30 mV) at
+ss_cold, -40 C, 140 mV or 4.7 sigma under that falling threshold at its worst,
+and the hold at 1.152 to 1.324 V (sigma 45 mV) at ff_hot, 85 C, 152 mV or 3.4
+sigma above the dip. ``gating`` on 30 samples at ff_hot keeps the output
+under 0.81 mV.
 
 Measuring a threshold
 ---------------------
