@@ -213,7 +213,7 @@ Simulator settings and false solutions
 
 res_xhigh_po's voltage coefficient makes its body resistance negative a few
 hundred volts from its operating range, and Newton can land there. Every run
-sets ``reltol=1e-4 method=gear``, and every transient bench passes its saved
+sets ``reltol=1e-4 method=gear trtol=1``, and every transient bench passes its saved
 waveforms through ``model.measure.check_solution``. A node outside -0.3 V to
 the trailing maximum of VBAT + 0.3 V, or more than 1 mA drawn from VBAT after
 the first 20 us, fails the run with a message naming a false solution, and
@@ -430,3 +430,52 @@ A deck rerun by hand reads differently
   comparisons are made with ``signoff sim`` only. The false-solution cases in
   tests/cases/ were recorded by such a rerun, which is harmless for them,
   because they test the check and not the circuit.
+
+False solutions on the drawn divider
+  With ``reltol=1e-4 method=gear`` the extracted and reduced divider still
+  gave false solutions in the function runs on mismatch samples. At ss_cold,
+  85 C, sample 20, one step at the hysteresis edge (343.35 us) took TRIP from
+  1.11 to 3.37 V and on to about 150 V, with the hysteresis pair at 653 V.
+  The two paralleled units of the half unit have a body of about 16.9 um, and
+  res_xhigh_po's voltage coefficient turns that body negative near 111 V
+  across one unit, where the long merged devices need thousands of volts. At
+  ff_hot, -40 C, sample 13 did the same. Over all 183 function runs (tt,
+  ss_cold and ff_hot, nominal and 30 samples at each temperature end), trtol=1
+  left every run clean, vntol=1e-7 left one false solution and reltol=1e-5
+  three. Every run now adds ``trtol=1``, which costs about 40% in time.
+
+Supply check that never held in time
+  The first supply check compared VREG with a reference made from VREG and
+  held only below about 1.0 V of VREG at 27 C and not at all at 85 C, because
+  its reference collapsed at low VREG while a strong device stack won in weak
+  inversion. It was replaced by the two-diode stack against a PMOS chain.
+
+Supply check pulled BGOK below VSS
+  A version with an NMOS sink chain and a PMOS mirror (m=20, L=20) coupled its
+  mirror node below VSS through the 400 um2 mirror gate when VREG fell at the
+  end of the function triangle at -40 C, SUPPLYOK rose and BGOK floated to
+  -0.30 V: 22 of 30 function runs at ss_cold, -40 C and 17 of 30 at tt,
+  -40 C failed the false-solution check. With an NMOS mirror pulling SX down,
+  SA going below VSS turns the mirror off and SX stays high, which holds.
+
+Supply check too slow for a dip
+  With L=20 devices on SA, about 240 um2 of gate hung on a node fed by nA, so
+  SA lagged VREG by milliseconds: on a 2.4 V/ms fall the hold came back 0.2 V
+  late at tt and never at ff_hot and sf, and a 5 us dip to 1 V was never seen
+  at any corner (scratch runs of the block alone). At W=0.42 L=3 the node has
+  about 8 um2 and follows a dip within 0.6 us.
+
+Supply check chattered near its release
+  With the short devices, the function runs at ss_cold, -40 C on samples 21
+  and 26 ran for minutes: near the release BGOK toggled every 0.5 us. Two
+  causes fed each other. The SX inverter, W=0.42 L=0.5 both ways, drew
+  microamps from VREG while SX crossed mid-rail slowly, and releasing BGOK
+  charged about 0.1 pF of long hold gates from VREG. In dropout both dipped
+  VREG by about 30 mV, enough to bring the check back. Hysteresis on SX,
+  from an extra switched mirror unit, grew to 200 mV at 85 C and lost the dip
+  at ff_hot, and a Schmitt trigger with short feedback devices held sample
+  21 low for good, with SX at 0.80 V and VREG stuck at 2.073 V up to
+  VBAT = 4 V, most likely through the trigger's own current at mid-rail. The fix takes away the
+  disturbance: the inverter's PMOS is L=4, and BGOK rises through W=0.42 L=16
+  pull-ups in about a microsecond. Both samples then give two BGOK edges, and
+  so does every sample of the ``hold_mismatch`` row.
