@@ -111,8 +111,11 @@ ff_hot     -40 C 7.91      8.20    1.10    5.69     10.4    3.8
 ff_hot      85 C 23.7      24.2    1.79    19.8     28.0    11.3
 ========= ====== ========= ======= ======= ======== ======= =================
 
-The settled I_B is at least four times the release current on every sample,
-the lowest being 4.49 at ss, -40 C. Every sample gives two output edges and
+The whole ``signoff run signoff/ascul.toml`` of 2026-12-25, with the bias,
+pre-regulator and divider extracted, gave the same figures to the digits
+shown (the function_mismatch and hold_mismatch rows). The settled I_B is at
+least four times the release current on every sample, the lowest being 4.49
+at ss, -40 C. Every sample gives two output edges and
 two BGOK edges (``function.hold_edges``, counted while VREG is above 1 V).
 
 Mismatch sample 22 is kept as a named case: with the first detector (a
@@ -278,6 +281,66 @@ drops with temperature. The trimmed rows include the gap, and
 hysteresis_trimmed is met at every corner and temperature (see the results in
 the README). Driving the switch from a full-swing node would remove most of
 the gap, at the cost of pushing code 31 to the divider's 0.351 V.
+
+Drawn core
+----------
+
+The bias, the pre-regulator and the divider are drawn by
+``layout/ascul_layout.py`` with klayout.db, one GDS a cell under build/gds/
+(``make layout``). Each cell ties its wells inside, taps the substrate from
+VSS only and labels its ports on metal in its top cell. Every resistor in the
+schematics carries the name that Magic extracts: res_xhigh_po_1p41 for the
+divider and res_high_po_0p35 for the bias strips. Magic gives the drawn body
+length as l, so the schematics size the units by body as well. One unit of
+each was drawn and extracted before the arrays.
+
+The divider is one array of equal units (1.41 um wide, 17 um of body, on
+URPM), 41 columns by 5 rows. The three inner rows hold the 112 live units and
+five filler dummies, and a ring of dummies surrounds them. Every dummy has
+both ends on VSS. The units of each section go in pairs that mirror each other
+through the centre of the array, and the pairs of each section are spread
+evenly along the rows, so the sections interdigitate and share a centroid.
+``tests/test_layout.py`` checks that every section's centroid lies within
+half a unit pitch of the array's. The half unit of the hysteresis section is
+a pair of units in parallel. The trim switches sit in one well on VBAT above
+the array, the hysteresis switch and the tap capacitor beside the array's
+TRIP and hysteresis trunks.
+
+The bias's 1:4 NMOS pair is drawn as dummy A A B A A dummy, with its sources
+to one side and its drains to the other. The PMOS mirror is dummy XMP1 XMP2
+dummy in one well on VREG. The resistor is five 0.35 um strips of 91 um in
+series between two dummy strips, inside a VSS ring that takes the dummies at
+both ends. The pre-regulator's sixteen pass units stand in two columns beside
+the error-path PMOS in one well on VBAT. The upper diode has a well of its
+own on VREG, and the 800 um2 output capacitor is two NMOS gates with a
+substrate tap on each side.
+
+From ``signoff run signoff/ascul_core.toml`` of 2026-12-25, where drc and lvs
+are clean for all three cells:
+
+============= ============ ============== ==========================
+Cell          Area         Wiring         Block row
+============= ============ ============== ==========================
+ascul_bias    2766 um2     42.7 fF        I_B 0.161 to 0.363 uA
+ascul_prereg  4048 um2     230.8 fF       VREG 2.014 to 2.415 V
+ascul_divider 17935 um2    599.8 fF       ratio 2.7799 to 2.7802
+============= ============ ============== ==========================
+
+The tap ratio at code 16 is 89/32 = 2.78125 by design, and extraction keeps
+the ratio of equal units. The planted layout fault
+(``tests/faults/divider_unit_off.patch``) moves one divider unit's wiring by
+one place in the drawing script, and lvs reports the unmatched nets.
+
+Magic's divider has 205 res_xhigh_po devices, each a slow nonlinear body in
+ngspice. ``scripts/reduce_divider.py`` leaves out the 93 dummies, whose both
+ends are on VSS, and merges each chain of units in series into one device.
+The merged body is the sum of the units' bodies plus, for each joint, the body
+that matches the pair of heads the merge removes (0.033 um at 1.41 um). The
+capacitance of a chain's inner node is shared between the chain's two ends by
+its position along the chain. 109 of the 112 live units merge into 7 devices,
+10 are left, and the wiring capacitance goes from 599.8 fF to 576.6 fF,
+because what lay between two nodes of one chain ends up on a single node. The signed-off benches take the
+reduced netlist (the divider's ``extracted`` key in signoff/ascul.toml).
 
 Failures and fixes
 ------------------
