@@ -342,6 +342,29 @@ its position along the chain. 109 of the 112 live units merge into 7 devices,
 because what lay between two nodes of one chain ends up on a single node. The signed-off benches take the
 reduced netlist (the divider's ``extracted`` key in signoff/ascul.toml).
 
+Magic's whole netlist is about ten times slower. In ``make compare-reduced``
+of 2026-12-25 (three runs at a time on 8 cores), the quasi-static threshold
+took 69 s at tt against 6 s reduced, the hysteresis bench (codes 0, 16 and
+31) 165 s against 16 s, and the 100 us ramp with its trim search 77 s against
+8 s. With the whole netlist the signed-off pass, 4 min 36 s reduced, would run
+for about 40 minutes. The same run compares the two netlists at tt and
+ss_cold. Every threshold agrees within 0.2 mV, the trim code found on the
+ramp is the same (16 at tt, 15 at ss_cold), and the ramp's release moves by
+-0.013 us at tt and -0.020 us at ss_cold, inside the 1 mV and 0.1 us that we
+hold the reduction to:
+
+============================ ============= =============
+Reading                      tt            ss_cold
+============================ ============= =============
+rise, code 0                 +0.10 mV      +0.10 mV
+fall, code 0                 +0.10 mV      +0.20 mV
+rise, code 16                +0.00 mV      +0.00 mV
+fall, code 16                +0.10 mV      +0.10 mV
+rise, code 31                -0.10 mV      -0.10 mV
+fall, code 31                +0.10 mV      +0.00 mV
+ramp release                 -0.0125 us    -0.0200 us
+============================ ============= =============
+
 Failures and fixes
 ------------------
 

@@ -4,7 +4,7 @@ ASCUL is a trimmed, bandgap-free under-voltage lockout for the single Li-ion
 cell of a low-power radio SoC, built from the 5 V devices of the SKY130 PDK and
 powered from the cell alone. Its output closes the radio's power switch once
 VBAT rises past 3.00 V and opens it again about 300 mV lower. The whole IP draws
-about 3 uA.
+about 3.4 uA.
 
 It ports the inverter-trip-point UVLO of Hoque and Ang ("A CMOS Under-voltage
 Lockout Circuit", sections II and III) to SKY130. A divided VBAT drives a
@@ -38,60 +38,96 @@ VBAT ─┬────────────┬──────────
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG) and ascul_uvlo |
+| circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG) and ascul_uvlo |
+| layout/ | ascul_layout.py, which draws ascul_bias, ascul_prereg and ascul_divider with klayout.db into build/gds/ |
 | benches/ | ngspice decks and the Python command benches that trim the part before they measure it |
 | model/ | the divider's nominal table, the production trim function and the waveform measurements |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | pytest cases, their inputs in tests/cases/, and the planted fault in tests/faults/ |
-| doc/ | design notes and the design review table |
+| scripts/ | the divider reduction, the full-against-reduced comparison and the plots in doc/ |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the corner crossings and the pending list |
+| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design notes, the design review table and the plots |
 
 ## Use
 
-    make          # every bench of the whole circuit at the typical corner, with its figures
-    make test     # what CI runs: pytest, signoff run on every configuration, then signoff/pending
+    make                  # every bench of the whole circuit at the typical corner, with its figures
+    make layout           # draw the three cells, extract the divider and reduce it (needs $PYTHON_EXE with klayout)
+    make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
+    make crossings        # outside CI: trim, trimrange, function and ramp at the four corner combinations left out
+    make compare-reduced  # outside CI: Magic's whole divider against the reduced one at tt and ss_cold
 
-The sign-off command `signoff` must be on PATH, with ngspice 45 and the SKY130
-PDK under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off.
-Python needs numpy, scipy and pytest (`.ci/run` installs them).
+The project needs the sign-off command `signoff` on PATH, with ngspice 45,
+Magic, Netgen, KLayout and the SKY130 PDK under PDK_ROOT. Only a run whose last
+line reads SIGNOFF PASS is signed off. Python needs numpy, scipy and pytest
+(`.ci/run` installs them), and matplotlib for the plots only.
 
-The production trim takes the rising threshold measured at code 16 and 27 C:
+The production trim takes the rising threshold measured quasi-statically at
+code 16 and 27 C, with the start of its slow window, and returns the code:
 
-    python3 -m model.trim 3.12     # prints 13
+    python3 -m model.trim 3.12 --window-start 2.95     # prints 13
 
-## Results at tt
+## Results
 
-From `signoff run signoff/ascul.toml` on 2026-12-24, all blocks as schematic
-(no layout is extracted yet). The same run met every row at ss_cold, ff_hot, sf
-and fs as well, except model_agreement, which has no bench yet.
+From `signoff run signoff/ascul.toml` on 2026-12-25, with ascul_bias,
+ascul_prereg and ascul_divider extracted from their layout (capacitance only,
+the divider reduced as the design notes describe) and ascul_startup,
+ascul_bgood and ascul_trip as schematic, which is what signoff's table calls
+"met on the schematic". Every row runs on this mixed netlist, at tt, ss_cold,
+ff_hot, sf and fs. The run took 4 min 36 s on 8 cores.
 
-| Row | Limit | tt |
-|---|---|---|
-| function_typical, function | 2 edges | 2 |
-| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.007, 2.997, 2.996 V |
-| rise_untrimmed | 2.55 to 3.45 V | 3.030 V |
-| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.910 to 3.207 V |
-| hysteresis_trimmed | 0.25 to 0.35 V | 0.327 V |
-| trim_range_down | at least 16% | 17.73% |
-| trim_range_up | at least 16% | 16.67% |
-| trim_step_max | at most 1.5% | 1.15% |
-| trim_step_min | at least 0.5% | 0.98% |
-| ramp_held_low | at least 2.80 V | 3.028 V |
-| ramp_high_by_3v3 | at least 3.0 V | 3.300 V |
-| ramp_bias_start | at least 0.05 uA | 0.246 uA |
-| fall_delay | at most 20 us | 0.70 us |
-| quiescent | at most 8 uA | 3.15 uA |
-| prereg_stability | at least 45 deg | 67.3 deg |
-| model_agreement | at most 20 mV | not measured (no model bench yet) |
-| ripple_immunity (stretch) | 0 edges | 0 |
-| prereg_rejection (stretch) | at least 26 dB | 31.7 dB |
-| gating_fast_edge (own row) | at most 0.3 V | 0.0004 V |
+| Row | Limit | tt | All five corners |
+|---|---|---|---|
+| function_typical, function | 2 edges | 2 | 2 |
+| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.017, 3.006, 3.005 V | 2.987 to 3.030 V |
+| rise_untrimmed | 2.55 to 3.45 V | 3.006 V | 2.853 to 3.159 V |
+| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.884 to 3.142 V | |
+| hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.320, 0.314, 0.303 V | 0.296 to 0.330 V |
+| trim_range_down | at least 16% | 17.89% | 17.88 to 17.90% |
+| trim_range_up | at least 16% | 16.71% | 16.69 to 16.73% |
+| trim_step_max | at most 1.5% | 1.18% | 1.16 to 1.20% |
+| trim_step_min | at least 0.5% | 1.10% | 1.09 to 1.10% |
+| ramp_held_low | at least 2.80 V | 3.064 V | 3.064 to 3.095 V |
+| ramp_high_by_3v3 | at least 3.0 V | 3.300 V | 3.300 V |
+| ramp_bias_start | at least 0.05 uA | 0.246 uA | 0.173 to 0.327 uA |
+| fall_delay | at most 20 us | 0.78 us | 0.61 to 0.99 us |
+| quiescent | at most 8 uA | 3.37 uA | |
+| prereg_stability | at least 45 deg | 72.8 deg | 71.9 to 73.6 deg |
+| model_agreement | at most 20 mV | not measured, no model yet | |
+| ripple_immunity (stretch) | 0 edges | 0 | 0 |
+| prereg_rejection (stretch) | at least 26 dB | 30.4 dB | 29.9 to 31.0 dB |
+| gating_fast_edge (own row) | at most 0.3 V | 0.9 mV | 0.8 to 1.0 mV |
+| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 0.7 to 0.8 mV |
+| function_mismatch (own row), 30 samples at -40 and 85 C | 2 edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
+| hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
+
+The ss_cold corner runs at -40 C and ff_hot at 85 C. The trimmed rows take
+the code found at 27 C and are read again at both temperature ends. Thresholds
+are read quasi-statically, 0.5 mV/us through a window that must prove itself,
+as the design notes describe.
 
 ![Power-up ramp and threshold against trim code](doc/curves_tt.png)
 
 The plot is made by `python3 scripts/plot_curves.py build/signoff/ascul
-doc/curves_tt.png` after a signoff run (it needs matplotlib).
+doc/curves_tt.png` after a signoff run.
 
-Trim steps and ranges are in percent of the mid-code threshold. Thresholds are
-VBAT where OUT passes VBAT/2 on a ramp that starts at 2.0 V once the bias runs
-and goes on to 4.5 V. What is not built yet, and every row not met, is listed
-in signoff/pending, which `make test` prints.
+## Layout
+
+`signoff run signoff/ascul_core.toml` (2026-12-25) finds no drc error and an
+lvs match in each drawn cell, and holds each block alone to a row of its own.
+
+| Cell | Area | Wiring capacitance | Block row, five corners |
+|---|---|---|---|
+| ascul_bias | 2766 um2 | 42.7 fF | I_B 0.161 to 0.363 uA (0.13 to 0.42) |
+| ascul_prereg | 4048 um2 | 230.8 fF | VREG 2.014 to 2.415 V (1.8 to 2.5) |
+| ascul_divider | 17935 um2 | 599.8 fF | VBAT/TRIP at code 16, 2.7799 to 2.7802 (2.766 to 2.796) |
+
+![ascul_bias](doc/layout_ascul_bias.png) ![ascul_prereg](doc/layout_ascul_prereg.png)
+
+![ascul_divider](doc/layout_ascul_divider.png)
+
+The views are made by `$PYTHON_EXE scripts/plot_layout.py` after `make layout`.
+
+## Continuous integration
+
+`.ci/run` installs the Python packages and runs `make test`. CI_TIME_PLACEHOLDER
+What is not built yet, and every row not met, is listed in signoff/pending,
+which `make test` prints at the end.
