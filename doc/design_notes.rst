@@ -209,7 +209,10 @@ The ``lag`` bench reads both thresholds at the mid code at 1, 0.5 and
 threshold by 1.78 mV and the falling one by -0.85 mV at tt, and by
 1.73 mV and -1.03 mV at ss_cold (``signoff sim signoff/ascul.toml lag
 --corner tt`` and ``--corner ss_cold``, on the schematic with the settings of
-the section below and the first bias-good detector).
+the section below and the first bias-good detector). The same bench on the present
+circuit, with the bias, pre-regulator and divider extracted, gives 1.76 mV and
+-0.93 mV at tt (``signoff sim signoff/ascul.toml lag --corner tt``,
+2026-12-25).
 
 Simulator settings and false solutions
 --------------------------------------
@@ -281,6 +284,36 @@ drops with temperature. The trimmed rows include the gap, and
 hysteresis_trimmed is met at every corner and temperature (see the results in
 the README). Driving the switch from a full-swing node would remove most of
 the gap, at the cost of pushing code 31 to the divider's 0.351 V.
+
+Corner crossings
+----------------
+
+The five signed-off corners pair slow devices with cold and high resistors
+and fast devices with hot and low resistors. ``make crossings`` runs trim,
+trimrange, function and ramp at the four combinations they leave out, with
+the rows of signoff/ascul.toml, on the same netlist as the signed-off run.
+The trim bench reads its trimmed part at -40, 27 and 85 C at each of them.
+Every one of the 44 rows was met in the run of 2026-12-25 (7 min 13 s,
+results in build/crossings/summary.txt), and no run was refused as a false
+solution:
+
+============== ================= ================= ============== ======== ===============
+Corner         Trimmed rise      Hysteresis        Range down/up  Margin   Ramp release
+               (-40/27/85 C)     (-40/27/85 C)
+============== ================= ================= ============== ======== ===============
+ss_lowres_cold 2.946/2.999/3.058 0.294/0.294/0.288 17.88/16.71%   9.87     2.996 V
+ff_highres_hot 3.070/3.009/2.961 0.341/0.329/0.312 17.88/16.71%   16.7     3.030 V
+ss_hot         2.994/3.005/3.024 0.310/0.306/0.298 17.88/16.71%   23.4     3.082 V
+ff_cold        3.035/3.002/2.981 0.330/0.321/0.306 17.89/16.72%   6.26     3.097 V
+============== ================= ================= ============== ======== ===============
+
+The function triangle gives 2 output edges and 2 BGOK edges at each, and the
+trim steps lie at 1.09 to 1.19%. The crossings move the trimmed threshold
+furthest from 3.00 V, because the resistors' temperature coefficient no longer
+offsets the devices': 3.070 V at ff with high resistors, -40 C, and 2.946 V at
+ss with low resistors, -40 C, against 2.987 to 3.030 V at the five corners.
+The hysteresis at ff with high resistors, -40 C reads 0.341 V, 9 mV under the
+row's 0.35 V.
 
 Drawn core
 ----------

@@ -116,3 +116,125 @@ Second reading of the plan
      - Own row gating_fast_edge (gating bench, trimmed part, 1 us edges to
        2.85 V from 0 V and after a 5 us dip to 1 V) at every corner: the
        output stays below 0.7 mV.
+
+Review after the first build
+----------------------------
+
+The first build met every row at the five corners on the schematic and was
+then run on cases that CI does not run: the four corner combinations that the
+five leave out, the trimmed part at both temperature ends on 30 mismatch
+samples, and a second reading of the plan against the kit's model cards and
+Magic's tech file. "Now" figures are from ``signoff run signoff/ascul.toml``
+of 2026-12-25, with the bias, pre-regulator and divider extracted, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run, and what it shows now
+   * - R8
+     - The bias-good detector decided with no margin and no hysteresis.
+       Mismatch sample 22 put its input at 0.90 V against a trip near
+       0.93 V, so at tt and at ss_cold, -40 C, OUT stayed low up to
+       VBAT = 4.16 V and then toggled every 2 us (44 and 32 edges on the
+       function triangle). The 7.4 Mohm res_xhigh_po load also lost its
+       temperature coefficient in ngspice.
+     - high
+     - The detector releases on current, with hysteresis from a sink that
+       its own release switches off, and has no resistor.
+     - Own rows function_mismatch and hold_mismatch (function bench, 30
+       samples at tt, ss_cold and ff_hot, at -40 and 85 C): 2 output edges
+       and 2 BGOK edges on all 180 runs. The release margin is printed
+       beside the count, and the design notes give it in sigmas. Sample 22
+       reads 8.15 at tt, -40 C and 7.55 at ss_cold, -40 C.
+   * - R9
+     - A false transient solution at ff, high resistors, 85 C took the
+       divider's nodes to about -2000 V on code 26, and the benches took the
+       run's numbers as they came.
+     - high
+     - Every run sets ``reltol=1e-4 method=gear trtol=1``. Every transient
+       bench fails, naming a false solution and printing no figure, when a
+       saved node leaves -0.3 V to VBAT + 0.3 V or VBAT draws over 1 mA once
+       settled.
+     - ``make crossings`` of 2026-12-25, trimrange at ff_highres_hot: 17.88%
+       down, 16.71% up, steps 1.10 to 1.18%, no run refused. pytest runs the
+       check on a recorded clean waveform, which passes, and on one with a
+       load planted on VBAT, which fails. The extracted divider brought more
+       false solutions on mismatch samples until ``trtol=1`` was added
+       (design notes); none is left in the runs above.
+   * - R10
+     - Thresholds read on 10 mV/us ramps carried the trip stage's lag, about
+       22 mV up on the rising edge and 13 mV down on the falling one.
+     - medium
+     - Quasi-static thresholds: fast to 150 mV below the expected crossing,
+       then 0.5 mV/us with a time step of at most 0.25 mV of VBAT, in a
+       window that must prove itself.
+     - ``lag`` at tt: halving the rate moves the rising threshold by
+       1.76 mV and the falling one by -0.93 mV (``signoff sim signoff/ascul.toml lag --corner tt``, 2026-12-25). hysteresis_trimmed at -40,
+       27 and 85 C at every corner: 0.296 to 0.330 V.
+   * - R11
+     - A release level set by a resistor cannot hold twice its trip level at
+       ss_cold and still see a dip to VREG = 1 V at ff_hot, and the
+       hand-corrected temperature coefficient used the wrong tc1.
+     - high
+     - Release on current, with the settled I_B at least four times the
+       release current at ss_cold. A supply check holds below a VREG of
+       about 1.2 to 2.0 V (two gate voltages) and is joined into the hold.
+       The I_B copy is W=4 L=8, four times the core unit's area, and the
+       reference is twelve W=0.5 L=20 PMOS. No resistor is left, so no
+       temperature coefficient needs a hand count.
+     - Settled I_B over the release current, 30 samples: lowest 4.49 at
+       ss_cold, -40 C (mean 6.59, sigma 0.94), table in the design notes.
+       gating_fast_edge_mismatch at ff_hot, 30 samples: at most 0.81 mV.
+       The release bench puts the release at 1.247 V (ff_hot) to 2.054 V
+       (ss_cold), 54 mV above the plan's 2.0 V at ss_cold, which still lets
+       code 0 through at that corner (design notes).
+   * - R12
+     - A windowed reading could take a crossing from before its slow segment
+       as a believable threshold, and the production trim would then pick a
+       wrong code.
+     - high
+     - A reading fails unless OUT is low and HYST high at the slow
+       segment's start and the crossing lies at least 50 mV into it.
+       Untrimmed readings take a coarse pass first. The production trim
+       refuses a reading within 50 mV of its window's start and anything
+       outside 2.57 to 3.45 V.
+     - pytest: an edge in the fast segment fails, a known crossing in the
+       window reads within 0.5 mV, the trim refuses a window-start reading
+       and accepts 2.60 V. rise_trimmed at every corner and both temperature
+       ends: 2.987 to 3.030 V.
+   * - R13
+     - Read quasi-statically, hysteresis lands near its 0.25 V floor, 0.266 V
+       at code 0 from the divider alone.
+     - high
+     - The hysteresis section grew by half a unit, a paralleled pair of
+       units, to 6.5 units.
+     - ``hysteresis`` at every corner at -40, 27 and 85 C, codes 0, 16 and
+       31, beside the divider's figure (design notes): the lowest is 198 mV
+       at sf, 85 C, code 0, and the gap over 10 mV is explained there by the
+       first inverter's finite gain. hysteresis_trimmed: 0.296 to 0.330 V.
+   * - R14
+     - model_agreement as first planned compared at 27 C at every corner and
+       took VTRIP from a DC sweep, which can land on false solutions.
+     - medium
+     - Compare at the corner's own temperature, with VTRIP from a slow
+       transient from uic under the false-solution check.
+     - Not built yet: the model and its bench stay in signoff/pending.
+   * - R15
+     - The drawn divider threatened CI time, and a fault that breaks the
+       interdigitation moves no simulated figure.
+     - medium
+     - The benches take a reduced extracted divider, checked against Magic's
+       whole netlist outside CI. The layout fault is a connection slip, and
+       a test of the layout script checks each section's centroid.
+     - The whole ``signoff run`` of ascul.toml took 4 min 36 s on 8 cores,
+       and of ascul_core.toml 8 s, with the layout fault caught by lvs.
+       ``make compare-reduced``: every threshold within 0.2 mV and the ramp's
+       release within 0.02 us at tt and ss_cold. ``tests/test_layout.py``
+       puts every section's centroid within half a unit pitch of the
+       array's.
