@@ -308,10 +308,10 @@ ff_cold        3.035/3.002/2.981 0.330/0.321/0.306 17.89/16.72%   6.26     3.097
 ============== ================= ================= ============== ======== ===============
 
 The function triangle gives 2 output edges and 2 BGOK edges at each, and the
-trim steps lie at 1.09 to 1.19%. The crossings move the trimmed threshold
-furthest from 3.00 V, because the resistors' temperature coefficient no longer
-offsets the devices': 3.070 V at ff with high resistors, -40 C, and 2.946 V at
-ss with low resistors, -40 C, against 2.987 to 3.030 V at the five corners.
+trim steps lie at 1.09 to 1.19%. The trimmed threshold lands furthest from
+3.00 V at the crossings, 3.070 V at ff with high resistors, -40 C, and 2.946 V
+at ss with low resistors, -40 C, against 2.987 to 3.030 V at the five corners,
+still 80 mV inside the row.
 The hysteresis at ff with high resistors, -40 C reads 0.341 V, 9 mV under the
 row's 0.35 V.
 
