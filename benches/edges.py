@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 LOW_V = 0.5
 HIGH_V = 1.5

@@ -3,7 +3,8 @@
 import sys
 
 import uvlo
-from model import divider, measure
+import measure
+from model import divider
 
 HIGH_V = 3.2
 LOW_V = 2.5

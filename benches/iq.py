@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import uvlo
-from model import measure
+import measure
 
 WINDOW_S = (300e-6, 400e-6)
 OUT_HIGH_V = 3.3

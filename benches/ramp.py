@@ -3,7 +3,8 @@
 import sys
 
 import uvlo
-from model import divider, measure
+import measure
+from model import divider
 
 RAMP_S = 100e-6
 RAMP_V = 3.6

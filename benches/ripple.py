@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import uvlo
-from model import measure
+import measure
 
 CENTRE_V = 2.85
 AMPLITUDE_V = 0.1

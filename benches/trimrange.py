@@ -3,7 +3,8 @@
 import sys
 
 import uvlo
-from model import divider, measure
+import measure
+from model import divider
 
 
 def main():

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import divider, measure, trim  # noqa: E402
+import measure  # noqa: E402
+from model import divider, trim  # noqa: E402
 
 TOP_FILES = ("circuits/ascul_core.spice", "circuits/ascul_uvlo.spice")
 TRIM_TEMP = 27

@@ -220,7 +220,7 @@ Simulator settings and false solutions
 res_xhigh_po's voltage coefficient makes its body resistance negative a few
 hundred volts from its operating range, and Newton can land there. Every run
 sets ``reltol=1e-4 method=gear trtol=1``, and every transient bench passes its saved
-waveforms through ``model.measure.check_solution``. A node outside -0.3 V to
+waveforms through ``benches/measure.py`` (``check_solution``). A node outside -0.3 V to
 the trailing maximum of VBAT + 0.3 V, or more than 1 mA drawn from VBAT after
 the first 20 us, fails the run with a message naming a false solution, and
 the run gives no figure. ``tests/test_window.py`` runs the check on two

@@ -15,9 +15,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import measure  # noqa: E402
-from benches import uvlo  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import uvlo  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import average, count_edges, crossing, read_wrdata, value_at
+import measure
+from measure import average, count_edges, crossing, read_wrdata, value_at
 
 CASES = Path(__file__).parent / "cases"
 

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import FalseSolution, WindowError, check_solution, window_threshold
+import measure
+from measure import FalseSolution, WindowError, check_solution, window_threshold
 
 CASES = Path(__file__).parent / "cases"
 VECTORS = ["vbat", "supply", "out", "vreg", "trip", "hyst"]

@@ -40,8 +40,8 @@ VBAT ─┬────────────┬──────────
 |---|---|
 | circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG) and ascul_uvlo |
 | layout/ | ascul_layout.py, which draws ascul_bias, ascul_prereg and ascul_divider with klayout.db into build/gds/ |
-| benches/ | ngspice decks and the Python command benches that trim the part before they measure it |
-| model/ | the divider's nominal table, the production trim function and the waveform measurements |
+| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, and their waveform measurements (measure.py) |
+| model/ | the threshold model, the divider equation and the production trim function |
 | scripts/ | the divider reduction, the full-against-reduced comparison and the plots in doc/ |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the corner crossings and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
