@@ -285,6 +285,62 @@ hysteresis_trimmed is met at every corner and temperature (see the results in
 the README). Driving the switch from a full-swing node would remove most of
 the gap, at the cost of pushing code 31 to the divider's 0.351 V.
 
+Threshold model
+---------------
+
+The model (``model/threshold.py``) predicts both quasi-static thresholds from
+two block curves at the same corner and temperature. The first inverter gives
+HYST as a function of TRIP, and the divider, whose hysteresis switch is
+driven by HYST, gives TRIP = k(HYST) VBAT. The loop stands still at a HYST
+level h when
+
+    VBAT(h) = TRIP(h) / k(h)
+
+where TRIP(h) is the trip stage's curve read backwards. As VBAT rises, the
+state with HYST high exists only up to the highest VBAT(h) on that branch,
+so that maximum is the rising threshold, and the minimum on the branch with
+HYST low is the falling one. With a steep inverter and a switch that is
+either on or off, this reduces to VTRIP times the divider's ratio with the
+hysteresis section shorted or in. The curves carry what that simple form
+leaves out: the inverter's finite gain, the switch's resistance while it
+turns on, and VREG at each edge.
+
+The ``model`` bench (``benches/agreement.py``) takes the curves from the
+signed-off netlist, so the bias, pre-regulator and divider are the extracted
+ones. The trip stage runs with the start-up, bias and pre-regulator at a
+fixed VBAT, while a bench source drives TRIP from 0.85 to 1.35 V and back at
+0.2 mV/us. The divider runs alone at code 16 while a source drives HYST from
+0 to 2.6 V and back at 1 mV/us. Each curve is the mean of its up and down
+sweeps, which cancels the first-order lag. Both runs start from uic and pass
+the false-solution check. The curves are taken at VBAT = 3.00 and 2.70 V
+first, and again at the thresholds that these give.
+
+The transistor thresholds of the whole circuit come from two quasi-static
+reads, at 0.5 and 0.25 mV/us, taken to zero rate with a lag that grows as
+the square root of the rate (the ``lag`` runs above fit it: at tt, 1 to 0.5
+mV/us moved the rising threshold by 2.55 mV and 0.5 to 0.25 mV/us by 1.76 mV,
+a ratio of 0.69 against 0.71). The bench prints the larger of the two gaps
+as ``model.error_mv``. ``signoff sim signoff/ascul.toml model --corner
+CORNER`` on 2026-12-25, bias, pre-regulator and divider extracted:
+
+======== ============= ============= ============= ============= ========== ==========
+Corner   Model rise    Part rise     Model fall    Part fall     Rise gap   Fall gap
+======== ============= ============= ============= ============= ========== ==========
+tt       3.00241 V     2.99999 V     2.69247 V     2.69512 V     +2.43 mV   -2.64 mV
+ss_cold  3.06246 V     3.05965 V     2.74109 V     2.74268 V     +2.80 mV   -1.59 mV
+ff_hot   3.00648 V     3.00246 V     2.71447 V     2.71497 V     +4.03 mV   -0.50 mV
+sf       2.84939 V     2.84709 V     2.55777 V     2.56092 V     +2.30 mV   -3.15 mV
+fs       3.15665 V     3.15344 V     2.82953 V     2.83103 V     +3.21 mV   -1.49 mV
+======== ============= ============= ============= ============= ========== ==========
+
+The loop turns on the rising edge with HYST at 0.92 to 1.22 V and TRIP at
+1.0260 to 1.1374 V, and on the falling edge with HYST at 0.40 to 0.65 V and
+TRIP 1.5 to 6.3 mV higher, where the switch already shunts part of the
+hysteresis section (ratio 2.4812 at code 16 with HYST at VSS, 2.4842 at tt
+where the loop turns). The model reads the hysteresis 3 to 6 mV wider than
+the transistors at every corner. We have not traced that rest; it is a fifth
+of the 20 mV that model_agreement allows.
+
 Corner crossings
 ----------------
 
