@@ -1,0 +1,165 @@
+ASCUL datasheet
+===============
+
+ASCUL is an under-voltage lockout for one Li-ion cell on the SKY130 PDK,
+built from its 5 V devices and powered from the cell alone. OUT goes high
+once VBAT rises past 3.00 V and low again about 0.3 V lower, and it drives the
+2 pF gate of the radio's load switch directly. The threshold needs no
+bandgap: it is the gate voltage of an NMOS at the bias current, trimmed once
+at 27 C with a 5-bit code. The whole IP draws 3.4 uA at 3.6 V.
+
+Every figure below names the run that made it and says where it comes from:
+
+- model: ``model/threshold.py`` on block curves (see Threshold model below),
+- schematic: the hand-written subcircuits with estimated wire loads,
+- extracted core: the bias, the pre-regulator and the divider extracted from
+  their layout with wiring capacitance (the divider reduced to merged chains,
+  checked against Magic's whole netlist within 0.2 mV), together with the
+  start-up, the bias-good detector and the trip stage as schematic. This is
+  what ``signoff run signoff/ascul.toml`` simulates.
+
+Ports
+-----
+
+============== ========= ==================== ===========================================
+Port           Direction Level                Function
+============== ========= ==================== ===========================================
+VBAT           supply    0 to 4.5 V           cell voltage, the only supply
+VSS            ground    0 V
+OUT            output    VSS or VBAT          high when VBAT is good, for a 2 pF load
+TRIM4 to TRIM0 input     VSS or VBAT, static  threshold code, 16 untrimmed, higher is higher
+============== ========= ==================== ===========================================
+
+Operation
+---------
+
+VBAT feeds a start-up circuit, a beta-multiplier bias (I_B about 0.25 uA at
+tt) and a pre-regulator that holds VREG near 2.1 V from two stacked MOS diodes.
+A 2.4 Mohm res_xhigh_po divider brings VBAT down to TRIP at about 1.08 V,
+where the first inverter switches: its pull-up carries I_B and its NMOS is a
+copy of the bias's diode unit, so it switches where TRIP equals VGS of that
+unit at I_B. The inverter's output drives the NMOS that shorts the divider's
+hysteresis section, which makes the crossing regenerative, and a level shifter
+and buffer bring the decision to OUT at VBAT. The five trim sections sit at
+the top of the string behind PMOS switches.
+
+Until a copy of I_B beats a reference current and VREG has headroom, a
+bias-good detector holds OUT low and forces the hysteresis switch on, so the
+part powers up at its rising threshold. With VBAT rising from 0 V the detector
+lets go between 1.25 V (ff_hot) and 2.05 V (ss_cold), below every threshold
+the trim can set, and a dip of VREG is seen within about 1.6 us.
+
+Specification
+-------------
+
+From ``signoff run signoff/ascul.toml`` of RUN_DATE on the extracted core,
+at the corners tt (27 C), ss_cold (-40 C), ff_hot (85 C), sf and fs (27 C),
+all at VBAT = 3.6 V where a row does not set VBAT itself. Trimmed rows take the
+code that the production trim picks at 27 C and are read again at -40 and
+85 C.
+
+RESULTS_TABLE
+
+Drawn cells
+-----------
+
+From ``signoff run signoff/ascul_core.toml`` of RUN_DATE, with no drc error
+and an lvs match in each cell. Area and wiring capacitance are reported, not
+bounded.
+
+============= ========= ================== =====================================================
+Cell          Area      Wiring capacitance Own row, worst of five corners
+============= ========= ================== =====================================================
+ascul_bias    2766 um2  42.7 fF            I_B 0.161 uA at ss_cold (0.13 to 0.42 uA)
+ascul_prereg  4048 um2  230.8 fF           VREG 2.415 V at ss_cold (1.8 to 2.5 V)
+ascul_divider 17935 um2 599.8 fF           tap ratio 2.7799 at fs (2.766 to 2.796)
+============= ========= ================== =====================================================
+
+.. image:: layout_ascul_bias.png
+.. image:: layout_ascul_prereg.png
+.. image:: layout_ascul_divider.png
+
+Trim
+----
+
+The part is measured once, untrimmed at code 16 and 27 C, with a
+quasi-static rising threshold: a coarse 10 mV/us ramp finds the crossing,
+then VBAT ramps fast to 40 mV below it and slowly, at 0.5 mV/us, through it.
+The production trim takes that reading and the start of its slow window and
+returns the code from the divider equation:
+
+    code = the code c whose threshold V16 (c + 73) / 89 is nearest 3.00 V
+
+Each code adds one unit of about 1.1% of the mid-code threshold. A part that
+reads 3.12 V at code 16 gets code 13:
+
+    $ python3 -m model.trim 3.12 --window-start 2.95
+    13
+
+The trim refuses a reading that lies within 50 mV of its window's start,
+because such a reading proves no crossing, and a reading outside 2.57 to
+3.45 V, where no code reaches 3.00 V inside the untrimmed row.
+
+CURVES
+
+Threshold model
+---------------
+
+MODEL_SECTION
+
+Changes from the published design
+---------------------------------
+
+ASCUL ports the inverter-trip-point UVLO of M. R. Hoque and S. S. Ang, "A
+CMOS Under-voltage Lockout Circuit" (sections II and III). These are its
+changes, each with the simulation that backs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Published design
+     - ASCUL
+     - Simulation that backs it
+   * - The inverters switch at VREG/2, set by equal PMOS and NMOS strengths.
+     - The first inverter switches at VGS of a copy of the bias's NMOS unit at
+       I_B, with a pull-up that carries I_B. VREG drops out of the threshold,
+       and the bias is sized so that this VGS sits near its
+       zero-temperature-coefficient point.
+     - rise_trimmed at -40, 27 and 85 C at every corner, 2.987 to 3.030 V.
+       The model bench finds TRIP at the loop's turning point between
+       1.026 V (sf) and 1.137 V (fs), with VREG between 2.01 and 2.26 V.
+   * - Three series MOS diodes set VREG at 2.6 V.
+     - A PMOS diode in its own well on VREG over an NMOS diode set VREG near
+       2.1 V, so every block works from VBAT = 2.05 V, and the error path is
+       a current mirror into sixteen pass units.
+     - prereg_output on the extracted pre-regulator alone, 2.014 to 2.415 V.
+       prereg_stability 71.9 to 73.6 degrees, prereg_rejection 29.9 dB or
+       more up to 100 kHz.
+   * - 2.5 uA bias and about 12 uA in all.
+     - I_B about 0.25 uA at tt, 3.4 uA in all.
+     - quiescent, 3.37 uA at tt. bias_current on the extracted bias alone,
+       0.161 to 0.363 uA.
+   * - No trim. The threshold holds within about 8%.
+     - Five PMOS-switched trim sections at the top of the string, one at
+       27 C, with the NMOS switch kept only for the hysteresis at the bottom.
+     - trim_range_down 17.9%, trim_range_up 16.7%, steps 1.09 to 1.20%. The
+       untrimmed rising threshold spreads from 2.853 V (sf) to 3.159 V (fs)
+       and trims to 2.987 to 3.030 V.
+   * - The hysteresis section is sized by equation (7) for a set VREG.
+     - A 6.5-unit section of the same res_xhigh_po units as the whole
+       divider, its half unit a paralleled pair, so the ratio holds over
+       process and the threshold pair keeps its ratio after trim.
+     - hysteresis_trimmed 0.296 to 0.330 V at every corner and temperature.
+       divider_ratio on the extracted divider, 2.7799 to 2.7802 against
+       89/32.
+   * - The output is the second inverter, and its delay grows with the load.
+     - A level shifter to VBAT and a buffer drive the 2 pF gate.
+     - fall_delay 0.61 to 0.99 us. ramp_high_by_3v3, 3.300 V.
+   * - Nothing holds the output while the bias starts.
+     - A bias-good detector, on a copy of I_B against a reference current and
+       on VREG headroom, holds OUT low and selects the rising threshold.
+     - function_mismatch and hold_mismatch: 2 edges of OUT and of the
+       detector on each of 30 samples at tt, ss_cold and ff_hot, at -40 and
+       85 C. gating_fast_edge under 1 mV on 1 us edges and a 5 us dip to 1 V.
+       ramp_held_low 3.064 V or more.
