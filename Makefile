@@ -7,7 +7,7 @@ TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple ps
 CROSSINGS := ss_lowres_cold ff_highres_hot ss_hot ff_cold
 CROSSING_BENCHES := trim trimrange function ramp
 
-.PHONY: all typical layout gds compare-reduced test pytest signoff pending crossings clean
+.PHONY: all typical layout gds compare-reduced budget datasheet-curves test pytest signoff pending crossings clean
 
 all: typical
 
@@ -57,6 +57,22 @@ crossings:
 # the reduced one, at tt and ss_cold. They must agree within 1 mV and 0.1 us.
 compare-reduced: layout
 	$(PYTHON) scripts/compare_reduced.py
+
+# Outside CI: the threshold error budget and the noise estimate at tt, from
+# runs of the blocks alone.
+budget: layout
+	signoff sim signoff/budget/ascul_budget.toml budget --corner tt --samples 0 --out build/budget/budget
+	signoff sim signoff/budget/ascul_budget.toml noise --corner tt --samples 0 --out build/budget/noise
+
+# Outside CI: the datasheet's curves, from the last whole run of
+# signoff/ascul.toml and the two benches of the datasheet configuration.
+datasheet-curves: layout
+	signoff sim signoff/datasheet/ascul_datasheet.toml rate --corner tt --samples 0 \
+		--out build/datasheet_curves/rate
+	signoff sim signoff/datasheet/ascul_datasheet.toml iq_sweep --corner tt,ss_cold,ff_hot -j 3 \
+		--samples 0 --out build/datasheet_curves/iq_sweep
+	$(PYTHON) scripts/plot_datasheet.py --signoff build/signoff/ascul \
+		--curves build/datasheet_curves --out doc
 
 clean:
 	rm -rf build .pytest_cache

@@ -16,11 +16,11 @@ from model import budget, divider
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
-# Both blocks run at the VBAT where the threshold sits.
+# VBAT at the threshold
 VBAT_V = 3.0
 SUPPLY_EDGE_S = 20e-6
 
-# Trip chain: TRIP held at 0 V while the bias starts, then a slow ramp
+# trip chain, TRIP held at 0 V while the bias starts
 TRIP_HOLD_S = 60e-6
 TRIP_FAST_S = 10e-6
 TRIP_START_V = 0.90
@@ -40,7 +40,7 @@ TRIP_VECTORS = {"vbat": "v(vbat)", "supply": "i(vsup)", "vreg": "v(vreg)", "trip
                 "bgok": "v(xtrip.bgok)"}
 TRIP_NODES = ("vreg", "trip", "hyst", "nbias", "pbias", "out", "bgok")
 
-# Divider: settled tap ratio at the mid code, hysteresis section shorted
+# divider at the mid code, hysteresis section shorted
 DIVIDER_STOP_S = 50e-6
 DIVIDER_SETTLED_S = 40e-6
 DIVIDER = "XDIV VBAT 0 TRIP HYST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider"

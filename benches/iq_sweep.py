@@ -1,18 +1,4 @@
-"""Quiescent current against VBAT at the mid code, for the datasheet.
-
-VBAT climbs a staircase from 0 to 4.5 V and comes back down it to 0.5 V, so
-that the levels between the two thresholds are visited once with the output
-low and once with it high. Each level is held for HOLD_S and the VBAT current
-is averaged over the last AVERAGE_S of it. A level whose average differs from
-that of the AVERAGE_S before by more than SETTLED_A, or whose current swings
-by more than RIPPLE_A inside its window, is marked and named in a note. The
-table of levels is written to iq_levels.csv in the run's folder.
-
-The way down stops at BOTTOM_V. Below about 0.6 V on the way down, VREG and
-HYST stop following VBAT and keep their charge: at tt they were still 0.3 V
-above VBAT 100 us after it reached 0 V, which the false-solution check, whose
-memory is 20 us, reads as leaving the rails.
-"""
+"""VBAT current on a staircase up to 4.5 V and back, at the mid code."""
 
 import csv
 import os
@@ -27,6 +13,9 @@ from model import divider
 
 STEP_V = 0.05
 TOP_V = 4.5
+# Below about 0.6 V on the way down VREG and HYST keep their charge and sit
+# above VBAT, which the false-solution check reads as leaving the rails, so
+# the way down stops here.
 BOTTOM_V = 0.5
 EDGE_S = 10e-6
 HOLD_S = 100e-6
@@ -36,7 +25,7 @@ SETTLED_A = 10e-9
 RIPPLE_A = 0.1e-6
 OUT_HIGH = 0.9
 OUT_LOW = 0.1
-# Figures at these levels: (name, volts, direction)
+# figures (name, volts, direction)
 FIGURES = (("iq_at_2v0_ua", 2.0, "up"),
            ("iq_at_2v85_low_ua", 2.85, "up"),
            ("iq_at_2v85_high_ua", 2.85, "down"),

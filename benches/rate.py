@@ -1,25 +1,15 @@
-"""Both thresholds at the mid code against the VBAT ramp rate, for the datasheet.
-
-Each rate reads the rising and the falling threshold through proving windows,
-as benches/uvlo.py does at the slow rate. Two things differ from
-uvlo.windowed(). The falling window is placed from its own expected reading,
-because the trip stage's lag moves the two thresholds apart as the rate
-grows. And a window is wider at a fast rate, so that VBAT ramps at that rate
-for at least SETTLE_S before the crossing and the lag has settled; up to
-10 mV/us the margins are those of uvlo.
-
-Each rate's windows come from the readings at the rate below it, with the
-lag scaled by the rate.
-"""
+"""Both thresholds at the mid code against the VBAT ramp rate."""
 
 import sys
 
 import uvlo
 from model import divider
 
+# The falling window is placed from its own expected reading, because the lag
+# moves the two thresholds apart as the rate grows. A fast ramp also gets a
+# wider window, so that the lag has settled before the crossing.
 RATES = (uvlo.SLOW_RATE, 1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3)
-# VBAT ramps at the measured rate for at least this long before the expected
-# crossing, and at least this long beyond it.
+# time at the measured rate before and after the expected crossing
 SETTLE_S = 10e-6
 BEYOND_S = 5e-6
 
@@ -64,7 +54,7 @@ def main():
     previous = None
     for rate in RATES:
         if previous is not None:
-            # the lag over the slow reading, scaled from the rate below
+            # lag scaled from the rate below
             slow_rise, slow_fall = readings[uvlo.SLOW_RATE]
             last_rise, last_fall = readings[previous]
             scale = rate / previous

@@ -1,23 +1,4 @@
-"""Datasheet curves, from the folders of finished runs.
-
-    python3 scripts/plot_datasheet.py --signoff build/signoff/ascul \\
-        --curves build/datasheet_curves --out doc
-
---signoff is a whole run of signoff/ascul.toml. --curves holds the runs of the
-two benches of signoff/datasheet/ascul_datasheet.toml, each in its own folder,
-because signoff empties the folder of every run:
-
-    signoff sim signoff/datasheet/ascul_datasheet.toml rate --corner tt \\
-        --samples 0 --out build/datasheet_curves/rate
-    signoff sim signoff/datasheet/ascul_datasheet.toml iq_sweep \\
-        --corner tt,ss_cold,ff_hot -j 3 --samples 0 --out build/datasheet_curves/iq_sweep
-
-Writes datasheet_trim_temp.png, datasheet_trim_code.png, datasheet_rate.png,
-datasheet_transient.png and datasheet_iq.png. Every file the curves need is
-checked before anything is drawn, and a missing one stops the script.
-
-Needs matplotlib, which nothing else in the project uses.
-"""
+"""Datasheet curves from finished runs (make datasheet-curves)."""
 
 import argparse
 import csv
@@ -88,8 +69,7 @@ def check_sources(paths):
         raise Missing("plot_datasheet: missing input, nothing drawn:\n  "
                       + "\n  ".join(str(path) for path in missing[:12])
                       + (f"\n  and {len(missing) - 12} more" if len(missing) > 12 else "")
-                      + f"\nin {len(folders)} folder(s); run the benches named in "
-                      + f"{GENERATOR}'s docstring first")
+                      + f"\nin {len(folders)} folder(s); make datasheet-curves runs them")
 
 
 def figures(log):
@@ -319,7 +299,7 @@ def iq(curves, out, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", required=True, help="folder of a whole run of signoff/ascul.toml")
     parser.add_argument("--curves", required=True, help="folder of the datasheet benches' runs")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
