@@ -207,7 +207,7 @@ def main():
           + ", ".join(f"{block} {rms / gain * 1e6:.1f} uV" for block, rms in
                       sorted(by_block.items(), key=lambda item: -item[1])))
     if broken:
-        # The kit's fully-on nfet_g5v0d10v5 gives negative thermal noise.
+        # ngspice gave the output NMOS, on with no drain current, a negative thermal noise
         print(f"note: noise that is not a number or negative in {', '.join(broken)}, while the totals and "
               f"the spectrum at HYST stay finite and positive")
 

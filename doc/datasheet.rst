@@ -83,8 +83,9 @@ Trim
 ----
 
 The part is measured once, untrimmed at code 16 and 27 C, with a
-quasi-static rising threshold: a coarse 10 mV/us ramp finds the crossing,
-then VBAT ramps fast to 40 mV below it and slowly, at 0.5 mV/us, through it.
+quasi-static rising threshold. A coarse ramp finds the crossing, then VBAT
+ramps fast to 150 mV below the expected crossing and slowly, at 0.5 mV/us,
+through it.
 The production trim takes that reading and the start of its slow window and
 returns the code from the divider equation:
 
@@ -93,14 +94,90 @@ returns the code from the divider equation:
 Each code adds one unit of about 1.1% of the mid-code threshold. A part that
 reads 3.12 V at code 16 gets code 13:
 
-    $ python3 -m model.trim 3.12 --window-start 2.95
+    $ python3 -m model.trim 3.12 --window-start 2.97
     13
 
 The trim refuses a reading that lies within 50 mV of its window's start,
 because such a reading proves no crossing, and a reading outside 2.57 to
-3.45 V, where no code reaches 3.00 V inside the untrimmed row.
+3.45 V, where the part lies outside the untrimmed row. The trim bench runs
+this function at every corner, and rise_trimmed is then read at -40, 27 and
+85 C with the code it returns.
 
-CURVES
+Curves
+------
+
+The curves are drawn by ``scripts/plot_datasheet.py`` (``make
+datasheet-curves``). Each plot names its run and its netlist in its footer.
+
+.. image:: datasheet_trim_temp.png
+
+Both thresholds after trim at 27 C, read again at -40 and 85 C with the same
+code, at each corner.
+
+.. image:: datasheet_trim_code.png
+
+The rising threshold at each of the 32 codes, 27 C.
+
+.. image:: datasheet_rate.png
+
+Both thresholds against the VBAT ramp rate at tt, code 16. The trip stage's
+lag raises the rising threshold and lowers the falling one as the ramp gets
+faster. From 0.5 to 100 mV/us the rising threshold moves from 3.006 to
+3.123 V and the falling one from 2.692 to 2.590 V (``make datasheet-curves``
+on 2026-12-25).
+
+.. image:: datasheet_transient.png
+
+The 100 us power-up ramp from 0 to 3.6 V and the 1 us fall from 3.2 to
+2.5 V at tt with the trimmed code.
+
+.. image:: datasheet_iq.png
+
+VBAT current on a staircase up to 4.5 V and back, code 16, at tt, ss_cold
+and ff_hot.
+
+Error budget
+------------
+
+The untrimmed rising threshold is VTRIP times the divider's ratio. ``make
+budget`` moves one quantity at a time, runs the trip chain and the divider
+alone at tt, and sums the moves. On 2026-12-25, with the bias, pre-regulator
+and divider extracted, VTRIP is 1082.3 mV and the ratio 2.7806 at code 16,
+for 3.009 V.
+
+====================== ========================= ===========================
+Source                 Move                      Threshold error at VBAT
+====================== ========================= ===========================
+NMOS Vt                +-45 mV                   +155 / -155 mV
+bias resistor          +45 / -48 ohm/sq          +132 / -91 mV
+NMOS mobility          +-5%                      +40 / -36 mV
+poly heads             +-12.5%                   +-0.7 mV
+PMOS Vt, mobility      +-80 mV, +-10%            under 0.7 mV
+divider sheet          +-300 ohm/sq              under 0.2 mV
+mismatch               3 sigma of 30 samples     +-203 mV (sigma 67.8 mV)
+====================== ========================= ===========================
+
+================================== =================================
+Untrimmed threshold                Range
+================================== =================================
+predicted, worst-case sum          2.523 to 3.541 V
+predicted, root-sum-square         2.719 to 3.300 V
+measured, five corners             2.853 to 3.159 V
+measured, 30 samples at tt         2.884 to 3.142 V (sigma 63.5 mV)
+================================== =================================
+
+The trim accepts readings from 2.57 to 3.45 V, so a part at the far end of
+the worst-case sum is rejected at trim.
+
+Threshold noise (estimate)
+--------------------------
+
+This is an estimate from .noise, not a measured jitter. At tt and 27 C the
+trip chain at its switching point gives 133 uV rms referred to TRIP, from 1
+Hz to 1 GHz, with the divider's thermal noise added by hand because ngspice
+gives res_xhigh_po bodies none. At VBAT this is about 0.37 mV rms of
+threshold noise, from ``make budget`` on 2026-12-25.
+
 
 Threshold model
 ---------------

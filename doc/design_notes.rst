@@ -341,6 +341,79 @@ where the loop turns). The model reads the hysteresis 3 to 6 mV wider than
 the transistors at every corner. We have not traced that rest; it is a fifth
 of the 20 mV that model_agreement allows.
 
+Error budget
+------------
+
+The untrimmed rising threshold is VTRIP times the divider's ratio, so the
+budget bench (``benches/budget.py``) moves one quantity at a time and runs
+the trip chain and the divider alone, each from uic with the false-solution
+check. VTRIP is read on a 0.2 mV/us ramp of TRIP and the ratio from the
+settled divider at code 16. Each source moves by the widest value that the
+kit's corner files give it. The corner files set ``sw_u0`` for mobility, but
+the kit's MOS subcircuits have ``mulu0`` commented out, so no corner moves
+mobility in ngspice. The bench alters ``mulu0`` on every instance instead.
+Mismatch is 30 fixed-seed samples of both blocks, taken at 3 sigma.
+
+``make budget`` on 2026-12-25 at tt, bias, pre-regulator and divider
+extracted, gives VTRIP 1082.3 mV times 2.7806 = 3.0094 V and this table (mV
+at VBAT):
+
+============== ======================== ============== ============== ======== ========
+Source         Move                     ratio x dVTRIP VTRIP x dratio High     Low
+============== ======================== ============== ============== ======== ========
+NMOS Vt        +-45 mV                  155.09         0.13           +154.96  -154.72
+PMOS Vt        +-80 mV                  0.78           0.12           +0.24    -0.66
+NMOS mobility  +-5%                     40.15          0.06           +40.09   -36.02
+PMOS mobility  +-10%                    0.04           0.21           +0.25    -0.22
+res_xhigh_po   +-300 ohm/sq             0.00           0.15           +0.15    -0.11
+poly heads     +-12.5%                  0.74           0.01           +0.74    -0.74
+res_high_po    +45/-48 ohm/sq           131.85         0.00           +131.85  -90.79
+mismatch       3 sigma, 30 seeds        203.12         11.86          +203.46  -203.46
+============== ======================== ============== ============== ======== ========
+
+The threshold is the NMOS's VGS at I_B, so its Vt, the bias resistor that
+sets I_B and the mismatch of the trip NMOS against the bias unit make almost
+all of it. The ratio moves by under 0.2 mV with any process parameter,
+because every divider unit is the same res_xhigh_po. The worst-case sum is
++-532 mV (2.523 to 3.541 V) and the root-sum-square +-290 mV (2.719 to
+3.300 V). Without mismatch the worst case is 2.726 to 3.338 V.
+
+Against it, rise_untrimmed measured 2.853 V (sf) to 3.159 V (fs) on the five
+corners and rise_untrimmed_mismatch 2.884 to 3.142 V on 30 samples at tt, in
+the run named in the README. The sf and fs corners differ from tt only in
+the two Vt values, and the budget's Vt moves rebuild them as 2.854 and
+3.165 V. The predicted mismatch sigma is 67.8 mV against 63.5 mV measured.
+The corners land inside the budget because no kit corner moves the bias
+resistor and the mobility with the NMOS Vt. The worst-case sum reaches past
+the 2.57 to 3.45 V that the production trim accepts, so a part at that
+extreme is rejected at trim rather than trimmed. The root-sum-square band
+stays inside it.
+
+Noise
+-----
+
+The noise bench (``benches/noise.py``) first drives a 1.41 um res_xhigh_po
+unit and a res_high_po bias strip from a current source and compares the
+.noise density at 1 kHz with 4kTR. On 2026-12-25 at tt the res_xhigh_po
+body gave 0.5% of its 4kTR power (1.50 against 20.42 nV/rtHz), and the
+res_high_po strip all of it. ngspice therefore drops the divider's thermal
+noise, so we add it by hand: the divider enters the noise deck as its
+Thevenin resistance (516 kohm) in a plain resistor, with the tap capacitor
+copied beside it.
+
+The trip chain then sits at its switching point, found by a DC sweep of
+that source (1081.4 mV against 1082.3 mV on the slow transient). The output
+noise at HYST is integrated from 1 Hz to 1 GHz and divided by the gain from
+TRIP to HYST (203.5, 3 dB at 27.7 kHz). ``make budget`` on 2026-12-25 at tt
+gives 131.8 uV rms at TRIP from the trip chain and 20.1 uV rms from the
+divider, together 133.3 uV rms, or 0.37 mV rms at VBAT. By block, the bias
+gives 114 uV, the trip stage 49 uV and the resistors 49 uV. This is an
+estimate from small-signal noise, not a measured jitter. Most of it is
+flicker noise of the long devices, so it grows slowly as the lower limit of
+the integral drops. ngspice gave the output NMOS, on with no drain current,
+a negative thermal noise in its itemised list, while the totals stayed
+positive.
+
 Corner crossings
 ----------------
 
