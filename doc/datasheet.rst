@@ -52,18 +52,50 @@ the trim can set, and a dip of VREG is seen within about 1.6 us.
 Specification
 -------------
 
-From ``signoff run signoff/ascul.toml`` of RUN_DATE on the extracted core,
+From ``signoff run signoff/ascul.toml`` of 2026-12-25 on the extracted core,
 at the corners tt (27 C), ss_cold (-40 C), ff_hot (85 C), sf and fs (27 C),
 all at VBAT = 3.6 V where a row does not set VBAT itself. Trimmed rows take the
 code that the production trim picks at 27 C and are read again at -40 and
 85 C.
 
-RESULTS_TABLE
+======================================== ================ ================ ============================== ===============
+Row                                      Limit            Worst value      Where, and the range            Source
+======================================== ================ ================ ============================== ===============
+function_typical, output edges           exactly 2        2                tt                             extracted core
+function, output edges                   exactly 2        2                every corner                   extracted core
+rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.030 V          ss_cold -40 C, 2.987 to 3.030  extracted core
+rise_untrimmed, code 16                  2.55 to 3.45 V   3.159 V          fs, 2.853 to 3.159             extracted core
+rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.142 V          tt sample 22, 2.884 to 3.142   extracted core
+hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.330 V          sf -40 C, 0.296 to 0.330       extracted core
+trim_range_down                          at least 16%     17.88%           ff_hot, 17.88 to 17.90         extracted core
+trim_range_up                            at least 16%     16.69%           ff_hot, 16.69 to 16.73         extracted core
+trim_step_max                            at most 1.5%     1.20%            ff_hot, 1.16 to 1.20           extracted core
+trim_step_min                            at least 0.5%    1.09%            ff_hot, 1.09 to 1.10           extracted core
+ramp_held_low, 100 us ramp               at least 2.80 V  3.064 V          tt, 3.064 to 3.095             extracted core
+ramp_high_by_3v3, 100 us ramp            at least 3.0 V   3.300 V          every corner                   extracted core
+ramp_bias_start                          at least 0.05 uA 0.173 uA         ss_cold, 0.173 to 0.327        extracted core
+fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    0.99 us          ss_cold, 0.61 to 0.99          extracted core
+quiescent at 3.6 V                       at most 8 uA     3.37 uA          tt                             extracted core
+prereg_stability, phase margin           at least 45 deg  71.9 deg         fs, 71.9 to 73.6               extracted core
+model_agreement, both edges              at most 20 mV    4.03 mV          ff_hot, 2.64 to 4.03           model against extracted core
+ripple_immunity (stretch)                0 extra edges    0                every corner                   extracted core
+prereg_rejection (stretch)               at least 26 dB   29.9 dB          ss_cold, 29.9 to 31.0          extracted core
+gating_fast_edge (own row)               at most 0.3 V    1.0 mV           ss_cold, 0.75 to 1.0 mV        extracted core
+gating_fast_edge_mismatch, 30 samples    at most 0.3 V    0.81 mV          ff_hot sample 4                extracted core
+function_mismatch (own row)              exactly 2        2                180 runs, see below            extracted core
+hold_mismatch (own row)                  exactly 2        2                180 runs, see below            extracted core
+======================================== ================ ================ ============================== ===============
+
+The two mismatch rows of our own run the function triangle on 30 samples at
+tt, ss_cold and ff_hot, each at -40 and 85 C. OUT and the bias-good detector
+switch exactly twice on every one of the 180 runs. The model's rows come from
+the ``model`` bench, which compares ``model/threshold.py`` on block curves
+with the quasi-static thresholds of the whole circuit taken to zero rate.
 
 Drawn cells
 -----------
 
-From ``signoff run signoff/ascul_core.toml`` of RUN_DATE, with no drc error
+From ``signoff run signoff/ascul_core.toml`` of 2026-12-25, with no drc error
 and an lvs match in each cell. Area and wiring capacitance are reported, not
 bounded.
 
@@ -182,7 +214,26 @@ threshold noise, from ``make budget`` on 2026-12-25.
 Threshold model
 ---------------
 
-MODEL_SECTION
+The model predicts both thresholds from two block curves at the corner's
+own temperature: HYST against TRIP from the trip stage, and the divider's
+TRIP/VBAT against HYST. The rising threshold is VTRIP times the divider's
+ratio with the hysteresis section shorted, and the falling one the same with
+the section in. The curves carry the switch's resistance while it turns on
+and the inverter's finite gain. The ``model`` bench of ``signoff run
+signoff/ascul.toml`` (2026-12-25) takes the curves from the same netlist as
+every other row, so the divider is the extracted one, and compares the model
+with the whole circuit's quasi-static thresholds read at 0.5 and 0.25 mV/us
+and taken to zero rate.
+
+======== =========== =========== =========== =========== =========
+Corner   Model rise  Part rise   Model fall  Part fall   Worst gap
+======== =========== =========== =========== =========== =========
+tt       3.0024 V    3.0000 V    2.6925 V    2.6951 V    2.64 mV
+ss_cold  3.0625 V    3.0597 V    2.7411 V    2.7427 V    2.80 mV
+ff_hot   3.0065 V    3.0025 V    2.7145 V    2.7150 V    4.03 mV
+sf       2.8494 V    2.8471 V    2.5578 V    2.5609 V    3.15 mV
+fs       3.1567 V    3.1534 V    2.8295 V    2.8310 V    3.21 mV
+======== =========== =========== =========== =========== =========
 
 Changes from the published design
 ---------------------------------

@@ -228,7 +228,10 @@ another run is named.
      - medium
      - Compare at the corner's own temperature, with VTRIP from a slow
        transient from uic under the false-solution check.
-     - Not built yet: the model and its bench stay in signoff/pending.
+     - model_agreement, ``model`` bench at the corner's own temperature with
+       the divider extracted: the largest gap is 4.03 mV at ff_hot and 2.64
+       to 3.21 mV at the other corners. The trip stage's curve is a slow
+       transient from uic under the false-solution check.
    * - R15
      - The drawn divider threatened CI time, and a fault that breaks the
        interdigitation moves no simulated figure.

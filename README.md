@@ -14,6 +14,10 @@ zero-temperature-coefficient point, and the inverters run from a pre-regulator
 set by two stacked MOS diodes. A 5-bit trim at 27 C brings the rising threshold
 to 3.00 V.
 
+The datasheet (doc/datasheet.rst) gives the specification table with the
+source of every figure, the trim procedure, the error budget, the noise
+estimate, the curves and the changes from the published design.
+
 ```
 VBAT ─┬────────────┬──────────────────┬──────────────────────┬───────────────┐
       │            │                  │                      │               │
@@ -40,12 +44,12 @@ VBAT ─┬────────────┬──────────
 |---|---|
 | circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG) and ascul_uvlo |
 | layout/ | ascul_layout.py, which draws ascul_bias, ascul_prereg and ascul_divider with klayout.db into build/gds/ |
-| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, and their waveform measurements (measure.py) |
-| model/ | the threshold model, the divider equation and the production trim function |
-| scripts/ | the divider reduction, the full-against-reduced comparison and the plots in doc/ |
-| signoff/ | the sign-off configurations, the copy of the locked limits, the corner crossings and the pending list |
+| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the model bench (agreement.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py) |
+| model/ | the threshold model (threshold.py), the divider equation, the error budget's sums and the production trim function |
+| scripts/ | the divider reduction, the full-against-reduced comparison and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py) |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget and the datasheet's curves |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design notes, the design review table and the plots |
+| doc/ | the datasheet, design notes, the design review table and the plots |
 
 ## Use
 
@@ -54,6 +58,8 @@ VBAT ─┬────────────┬──────────
     make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
     make crossings        # outside CI: trim, trimrange, function and ramp at the four corner combinations left out
     make compare-reduced  # outside CI: Magic's whole divider against the reduced one at tt and ss_cold
+    make budget           # outside CI: the threshold error budget and the noise estimate at tt
+    make datasheet-curves # outside CI: the rate and Iq sweeps, then the datasheet's plots from the last signoff run
 
 The project needs the sign-off command `signoff` on PATH, with ngspice 45,
 Magic, Netgen, KLayout and the SKY130 PDK under PDK_ROOT. Only a run whose last
@@ -63,7 +69,7 @@ line reads SIGNOFF PASS is signed off. Python needs numpy, scipy and pytest
 The production trim takes the rising threshold measured quasi-statically at
 code 16 and 27 C, with the start of its slow window, and returns the code:
 
-    python3 -m model.trim 3.12 --window-start 2.95     # prints 13
+    python3 -m model.trim 3.12 --window-start 2.97     # prints 13
 
 ## Results
 
@@ -72,7 +78,8 @@ ascul_prereg and ascul_divider extracted from their layout (capacitance only,
 the divider reduced as the design notes describe) and ascul_startup,
 ascul_bgood and ascul_trip as schematic, which is what signoff's table calls
 "met on the schematic". Every row runs on this mixed netlist, at tt, ss_cold,
-ff_hot, sf and fs. The run took 4 min 36 s on 8 cores.
+ff_hot, sf and fs. The run ended SIGNOFF PASS, and both planted circuit
+faults (tests/faults/) were caught.
 
 | Row | Limit | tt | All five corners |
 |---|---|---|---|
@@ -91,7 +98,7 @@ ff_hot, sf and fs. The run took 4 min 36 s on 8 cores.
 | fall_delay | at most 20 us | 0.78 us | 0.61 to 0.99 us |
 | quiescent | at most 8 uA | 3.37 uA | |
 | prereg_stability | at least 45 deg | 72.8 deg | 71.9 to 73.6 deg |
-| model_agreement | at most 20 mV | not measured, no model yet | |
+| model_agreement | at most 20 mV | 2.64 mV | 2.64 to 4.03 mV |
 | ripple_immunity (stretch) | 0 edges | 0 | 0 |
 | prereg_rejection (stretch) | at least 26 dB | 30.4 dB | 29.9 to 31.0 dB |
 | gating_fast_edge (own row) | at most 0.3 V | 0.9 mV | 0.8 to 1.0 mV |
