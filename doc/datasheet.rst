@@ -117,8 +117,7 @@ Trim
 The part is measured once, untrimmed at code 16 and 27 C, with a
 quasi-static rising threshold. A coarse ramp finds the crossing, then VBAT
 ramps fast to 150 mV below the expected crossing and slowly, at 0.5 mV/us,
-through it.
-The production trim takes that reading and the start of its slow window and
+through it. The production trim takes that reading and the start of its slow window and
 returns the code from the divider equation:
 
     code = the code c whose threshold V16 (c + 73) / 89 is nearest 3.00 V
@@ -130,8 +129,9 @@ reads 3.12 V at code 16 gets code 13:
     13
 
 The trim refuses a reading that lies within 50 mV of its window's start,
-because such a reading proves no crossing, and a reading outside 2.57 to
-3.45 V, where the part lies outside the untrimmed row. The trim bench runs
+because such a reading proves no crossing. It also refuses a reading below
+2.57 V, where even code 31 stays under 3.00 V, and one above 3.45 V, where
+the part misses the untrimmed row. The trim bench runs
 this function at every corner, and rise_trimmed is then read at -40, 27 and
 85 C with the code it returns.
 

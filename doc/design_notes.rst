@@ -51,16 +51,16 @@ live units above it (codes 0, 1, 3, 7 and 15), so that its source sits as low
 as it ever does. Scratch operating-point runs of the divider alone, then still
 written as 110 unit instances with the same switches, gave:
 
-====== ======== ============== ================= ================= ===================
-Switch VSG      \|Vt\| ss -40 C VSG - \|Vt\|       Ron ss -40 C      worst Ron, any corner
-====== ======== ============== ================= ================= ===================
-T0     2.050 V  1.137 V        0.913 V           651 ohm           781 ohm (sf)
-T1     2.022 V  1.145 V        0.877 V           673 ohm           806 ohm (sf)
-T2     1.969 V  1.161 V        0.808 V           721 ohm           859 ohm (sf)
-T3     1.871 V  1.192 V        0.679 V           667 ohm           781 ohm (sf)
-T4     1.701 V  1.236 V        0.465 V           780 ohm           875 ohm (sf)
-H      2.000 V  0.962 V        1.038 V           555 ohm           751 ohm (ff 85 C)
-====== ======== ============== ================= ================= ===================
+====== ======== ================ ================= ================= ===================
+Switch VSG      \|Vt\| ss -40 C   VSG - \|Vt\|       Ron ss -40 C      worst Ron, any corner
+====== ======== ================ ================= ================= ===================
+T0     2.050 V  1.137 V          0.913 V           651 ohm           781 ohm (sf)
+T1     2.022 V  1.145 V          0.877 V           673 ohm           806 ohm (sf)
+T2     1.969 V  1.161 V          0.808 V           721 ohm           859 ohm (sf)
+T3     1.871 V  1.192 V          0.679 V           667 ohm           781 ohm (sf)
+T4     1.701 V  1.236 V          0.465 V           780 ohm           875 ohm (sf)
+H      2.000 V  0.962 V          1.038 V           555 ohm           751 ohm (ff 85 C)
+====== ======== ================ ================= ================= ===================
 
 The worst case is 3.7% of a 21.45 kohm unit at ff, 85 C, against the 5% that
 the plan allows.
