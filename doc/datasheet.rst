@@ -199,7 +199,9 @@ measured, 30 samples at tt         2.884 to 3.142 V (sigma 63.5 mV)
 ================================== =================================
 
 The trim accepts readings from 2.57 to 3.45 V, so a part at the far end of
-the worst-case sum is rejected at trim.
+the worst-case sum is rejected at trim. At the other corners the
+root-sum-square is 247 mV (ss_cold) to 362 mV (ff_hot), where the bias
+resistor weighs most.
 
 Threshold noise (estimate)
 --------------------------
@@ -208,7 +210,8 @@ This is an estimate from .noise, not a measured jitter. At tt and 27 C the
 trip chain at its switching point gives 133 uV rms referred to TRIP, from 1
 Hz to 1 GHz, with the divider's thermal noise added by hand because ngspice
 gives res_xhigh_po bodies none. At VBAT this is about 0.37 mV rms of
-threshold noise, from ``make budget`` on 2026-12-25.
+threshold noise, from ``make budget`` on 2026-12-25. The same estimate gives
+0.27 mV rms at ss_cold and 0.53 mV rms at ff_hot.
 
 
 Threshold model

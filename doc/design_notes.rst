@@ -389,6 +389,26 @@ the 2.57 to 3.45 V that the production trim accepts, so a part at that
 extreme is rejected at trim rather than trimmed. The root-sum-square band
 stays inside it.
 
+The same bench at the other corners (``signoff sim
+signoff/budget/ascul_budget.toml budget --corner ss_cold,ff_hot,sf,fs``,
+2026-12-25) keeps the order of the sources. Each figure is the larger of the
+two moves, in mV at VBAT:
+
+======== ========= ======= ============= ======== =============== =========
+Corner   Nominal   NMOS Vt Bias resistor NMOS mu  Mismatch sigma  RSS
+======== ========= ======= ============= ======== =============== =========
+tt       3.0094 V  155.0   131.9         40.1     67.8            290.5
+ss_cold  3.0689 V  152.5   74.6          26.5     59.2            247.0
+ff_hot   3.0126 V  158.4   226.1         56.4     75.9            362.2
+sf       2.8540 V  154.8   131.3         39.9     67.1            288.7
+fs       3.1639 V  154.2   132.4         40.2     68.6            292.1
+======== ========= ======= ============= ======== =============== =========
+
+The bias resistor weighs most at ff_hot, 226 mV against 132 mV at tt. The
+larger kT/q at 85 C explains a factor of 1.19 of that, and we have not traced
+the rest. The ratio's mismatch is 1314 ppm at every corner, since the seeds
+are the same and the kit's resistor mismatch does not change with the corner.
+
 Noise
 -----
 
@@ -413,6 +433,12 @@ flicker noise of the long devices, so it grows slowly as the lower limit of
 the integral drops. ngspice gave the output NMOS, on with no drain current,
 a negative thermal noise in its itemised list, while the totals stayed
 positive.
+
+At the temperature corners (``signoff sim signoff/budget/ascul_budget.toml
+noise --corner ss_cold,ff_hot``, 2026-12-25) the estimate is 98.3 uV rms at
+TRIP and 0.27 mV rms at VBAT at ss_cold (gain 282, 3 dB at 20.6 kHz), and
+192.3 uV rms and 0.53 mV rms at ff_hot (gain 141, 3 dB at 45.3 kHz). The
+res_xhigh_po body again gave about 0.5% of its 4kTR at both.
 
 Corner crossings
 ----------------
