@@ -341,6 +341,15 @@ where the loop turns). The model reads the hysteresis 3 to 6 mV wider than
 the transistors at every corner. We have not traced that rest; it is a fifth
 of the 20 mV that model_agreement allows.
 
+The second planted circuit fault (``tests/faults/trip_nmos_short.patch``)
+draws the trip NMOS at L=1.4 in place of L=14, a slip of one digit. The NMOS
+then no longer copies the bias's diode unit, so the first inverter switches
+far below NBIAS. In a scratch run of the patched copy the model's rising
+threshold at fs fell from 3.157 to 2.572 V, and the transistor threshold at
+sf fell to 2.121 V, outside rise_untrimmed, which is the row that catches
+it. At sf the model bench itself stops on the patched copy, because VTRIP
+then lies below the 0.85 V where its TRIP sweep starts.
+
 Error budget
 ------------
 
