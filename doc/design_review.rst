@@ -239,8 +239,10 @@ another run is named.
      - The benches take a reduced extracted divider, checked against Magic's
        whole netlist outside CI. The layout fault is a connection slip, and
        a test of the layout script checks each section's centroid.
-     - The whole ``signoff run`` of ascul.toml took 4 min 36 s on 8 cores,
-       and of ascul_core.toml 8 s, with the layout fault caught by lvs.
+     - In the fresh-clone CI pass of 2026-12-25 the whole ``signoff run`` of
+       ascul.toml, model bench included, took 438 s on 8 cores (spec 417 s,
+       faults 21 s), and of ascul_core.toml about 15 s, with the layout fault
+       caught by lvs.
        ``make compare-reduced``: every threshold within 0.2 mV and the ramp's
        release within 0.02 us at tt and ss_cold. ``tests/test_layout.py``
        puts every section's centroid within half a unit pitch of the

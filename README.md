@@ -136,8 +136,7 @@ The views are made by `$PYTHON_EXE scripts/plot_layout.py` after `make layout`.
 ## Continuous integration
 
 `.ci/run` installs the Python packages and runs `make test`. One whole pass
-from a fresh clone with an empty HOME took 4 min 43 s on 8 cores
-(2026-12-25), and ended with SIGNOFF OPEN for ascul, whose only open row is
-model_agreement, and SIGNOFF PASS for ascul_core.
+from a fresh clone with an empty HOME took 7 min 34 s on 8 cores
+(2026-12-25), and ended with SIGNOFF PASS for ascul and for ascul_core.
 What is not built yet, and every row not met, is listed in signoff/pending,
-which `make test` prints at the end.
+which `make test` prints at the end. It is empty now.
