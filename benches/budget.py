@@ -415,11 +415,11 @@ def main():
                                               for name in SKEWED_SOURCES)
             print(f"note: {skew} rebuilt from the Vt moves {rebuilt:.3f} V, measured "
                   f"{MEASURED_CORNERS_V[skew]:.3f} V")
-    print(f"note: measured on the whole circuit {min(MEASURED_CORNERS_V.values()):.3f} to "
+    print(f"note: measured by signoff run signoff/ascul.toml of 2026-12-25 on the whole circuit {min(MEASURED_CORNERS_V.values()):.3f} to "
           f"{max(MEASURED_CORNERS_V.values()):.3f} V over the five corners ({MEASURED_CORNERS_V['tt']:.3f} V "
           f"at tt), {MEASURED_SAMPLES_V[0]:.3f} to {MEASURED_SAMPLES_V[1]:.3f} V over 30 mismatch samples at tt")
     print(f"note: mismatch sigma predicted {spread.sigma * 1e3:.1f} mV, measured {MEASURED_SIGMA_MV:.1f} mV "
-          f"at tt")
+          f"at tt in the same run")
 
     print(f"nominal_v = {nominal.threshold:.6g}")
     print(f"vtrip_mv = {nominal.vtrip * 1e3:.6g}")

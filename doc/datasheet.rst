@@ -6,7 +6,8 @@ built from its 5 V devices and powered from the cell alone. OUT goes high
 once VBAT rises past 3.00 V and low again about 0.3 V lower, and it drives the
 2 pF gate of the radio's load switch directly. The threshold needs no
 bandgap: it is the gate voltage of an NMOS at the bias current, trimmed once
-at 27 C with a 5-bit code. The whole IP draws 3.4 uA at 3.6 V.
+at 27 C with a 5-bit code. The whole IP draws 3.37 uA at 3.6 V and tt
+(quiescent, in the run of the Specification section).
 
 Every figure below names the run that made it and says where it comes from:
 
@@ -33,8 +34,8 @@ TRIM4 to TRIM0 input     VSS or VBAT, static  threshold code, 16 untrimmed, high
 Operation
 ---------
 
-VBAT feeds a start-up circuit, a beta-multiplier bias (I_B about 0.25 uA at
-tt) and a pre-regulator that holds VREG near 2.1 V from two stacked MOS diodes.
+VBAT feeds a start-up circuit, a beta-multiplier bias (I_B 0.246 uA at tt,
+ramp_bias_start in the run of the Specification section) and a pre-regulator that holds VREG near 2.1 V from two stacked MOS diodes.
 A 2.4 Mohm res_xhigh_po divider brings VBAT down to TRIP at about 1.08 V,
 where the first inverter switches: its pull-up carries I_B and its NMOS is a
 copy of the bias's diode unit, so it switches where TRIP equals VGS of that
@@ -45,9 +46,12 @@ the top of the string behind PMOS switches.
 
 Until a copy of I_B beats a reference current and VREG has headroom, a
 bias-good detector holds OUT low and forces the hysteresis switch on, so the
-part powers up at its rising threshold. With VBAT rising from 0 V the detector
-lets go between 1.25 V (ff_hot) and 2.05 V (ss_cold), below every threshold
-the trim can set, and a dip of VREG is seen within about 1.6 us.
+part powers up at its rising threshold. On a slow power-up the detector lets
+go between 1.247 V (ff_hot) and 2.054 V (ss_cold), below every threshold the
+trim can set (``signoff sim signoff/ascul.toml release`` at the five corners,
+2026-12-25). A 1 us dip of VREG to 1.0 V is caught within 1.50 to 1.63 us in
+transient runs of the detector alone at every corner and temperature (design
+notes, Bias-good detector).
 
 Specification
 -------------
@@ -243,7 +247,9 @@ Changes from the published design
 
 ASCUL ports the inverter-trip-point UVLO of M. R. Hoque and S. S. Ang, "A
 CMOS Under-voltage Lockout Circuit" (sections II and III). These are its
-changes, each with the simulation that backs it.
+changes, each with the simulation that backs it. The figures are from the
+run of the Specification section, and the rows of the blocks alone from the
+run of the Drawn cells section.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +274,7 @@ changes, each with the simulation that backs it.
        prereg_stability 71.9 to 73.6 degrees, prereg_rejection 29.9 dB or
        more up to 100 kHz.
    * - 2.5 uA bias and about 12 uA in all.
-     - I_B about 0.25 uA at tt, 3.4 uA in all.
+     - I_B 0.246 uA at tt, 3.37 uA in all.
      - quiescent, 3.37 uA at tt. bias_current on the extracted bias alone,
        0.161 to 0.363 uA.
    * - No trim. The threshold holds within about 8%.

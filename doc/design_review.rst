@@ -195,7 +195,8 @@ another run is named.
      - Settled I_B over the release current, 30 samples: lowest 4.49 at
        ss_cold, -40 C (mean 6.59, sigma 0.94), table in the design notes.
        gating_fast_edge_mismatch at ff_hot, 30 samples: at most 0.81 mV.
-       The release bench puts the release at 1.247 V (ff_hot) to 2.054 V
+       The release bench (five corners, 2026-12-25) puts the release at
+       1.247 V (ff_hot) to 2.054 V
        (ss_cold), 54 mV above the plan's 2.0 V at ss_cold, which still lets
        code 0 through at that corner (design notes).
    * - R12

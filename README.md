@@ -4,7 +4,7 @@ ASCUL is a trimmed, bandgap-free under-voltage lockout for the single Li-ion
 cell of a low-power radio SoC, built from the 5 V devices of the SKY130 PDK and
 powered from the cell alone. Its output closes the radio's power switch once
 VBAT rises past 3.00 V and opens it again about 300 mV lower. The whole IP draws
-about 3.4 uA.
+3.37 uA at 3.6 V and tt (quiescent, in the run of the Results section).
 
 It ports the inverter-trip-point UVLO of Hoque and Ang ("A CMOS Under-voltage
 Lockout Circuit", sections II and III) to SKY130. A divided VBAT drives a
