@@ -3,11 +3,14 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple psrr gating release search
+TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple psrr gating release search \
+	function_2cell threshold_2cell trim_2cell ramp_2cell fall_2cell model_2cell search_2cell
 CROSSINGS := ss_lowres_cold ff_highres_hot ss_hot ff_cold
-CROSSING_BENCHES := trim trimrange function ramp search
+CROSSING_BENCHES := trim trimrange function ramp search trim_2cell function_2cell ramp_2cell search_2cell
+SHARE_CORNERS := ss_cold ff_hot sf fs
 
-.PHONY: all typical layout gds logic flow compare-reduced budget datasheet-curves test pytest signoff pending crossings clean
+.PHONY: all typical layout gds logic flow compare-reduced budget datasheet-curves test pytest signoff pending crossings \
+	share-2cell mismatch-2cell stress clean
 
 all: typical
 
@@ -87,6 +90,27 @@ datasheet-curves: layout
 		--samples 0 --out build/datasheet_curves/iq_sweep
 	$(PYTHON) scripts/plot_datasheet.py --signoff build/signoff/ascul \
 		--curves build/datasheet_curves --out doc
+
+# Outside CI: the share of 30 mismatch samples whose two-cell untrimmed
+# threshold the two-cell trim reaches, at the corners that the row leaves out
+share-2cell: layout
+	@for corner in $(SHARE_CORNERS); do \
+		signoff sim signoff/ascul.toml threshold_2cell --corner $$corner --samples 30 \
+			--out build/share_2cell/$$corner || true; \
+	done
+	$(PYTHON) scripts/share_2cell.py build/share_2cell $(SHARE_CORNERS)
+
+# Outside CI: the two-cell part's triangles and its trim search on 30
+# mismatch samples at both temperature ends
+mismatch-2cell: layout
+	signoff sim signoff/mismatch_2cell/ascul_mismatch_2cell.toml function_2cell search_2cell \
+		--out build/mismatch_2cell
+
+# Outside CI: device voltages of the two-cell part at 9 V, its junctions with
+# the cells 0.4 V apart and the leakage of an off trim switch
+stress: layout
+	signoff sim signoff/stress/ascul_stress.toml stress --corner ff_hot,ss_cold --samples 0 \
+		--out build/stress
 
 clean:
 	rm -rf build .pytest_cache

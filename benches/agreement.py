@@ -21,7 +21,8 @@ HYST_RATE = 1e3
 STEP_S = 1e-6
 BENCH_OHMS = "10k"
 
-# Rough thresholds that place the block curves before the model gives its own
+# Rough thresholds that place the block curves before the model gives its own,
+# for one cell (twice these for two)
 FIRST_RISE_V = 3.00
 FIRST_FALL_V = 2.70
 
@@ -59,8 +60,9 @@ def run_block(name, text, vectors):
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
         raise uvlo.BenchError(f"ngspice failed on {deck_path}, see {name}.log")
     wave = measure.read_wrdata(path, list(vectors))
-    nodes = {key: wave[key] for key in vectors if key not in ("vbat", "supply")}
-    measure.check_solution(wave["time"], wave["vbat"], nodes, wave["supply"])
+    nodes = {key: wave[key] for key in vectors if key not in ("vbat", "supply", "sense", "sense_supply")}
+    measure.check_solution(wave["time"], wave["vbat"], nodes, wave["supply"], sense=wave.get("sense"),
+                           sense_current=wave.get("sense_supply"))
     return wave
 
 
@@ -106,24 +108,36 @@ def trip_curve(name, vbat, temp):
     return (hyst, trip), vreg
 
 
-def tap_curve(name, vbat, temp, code):
-    """TRIP / VBAT of the divider alone against the hysteresis switch's gate."""
+def tap_curve(name, level, temp, code):
+    """TRIP over the divider's input against the hysteresis switch's gate.
+
+    The input is VBAT, or for two cells SENSE with TOP left inside and the
+    trim pins and RANGE at the tap, half of SENSE.
+    """
     points, fast, top, end = up_and_down(0.0, HYST_HIGH_V, HYST_RATE, HOLD_S)
+    if uvlo.part.cells == 1:
+        divider_lines = [f"RSUP VSUP VBAT {uvlo.SOURCE_OHMS}",
+                         "XDIV VBAT VBAT 0 TRIP HYST 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider"]
+        vectors = {"vbat": "v(vbat)", "supply": "i(vsup)", "trip": "v(trip)", "hyst": "v(hyst)"}
+    else:
+        divider_lines = uvlo.supplies()[:-1] + [
+            "XDIV SENSE TOP 0 TRIP HYST VBAT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider"]
+        vectors = {"vbat": "v(vbat)", "supply": "i(vtap)", "sense": "v(sense)", "sense_supply": "i(vsup)",
+                   "trip": "v(trip)", "hyst": "v(hyst)", "top": "v(top)"}
     body = "\n".join([
-        f"VSUP VSUP 0 PWL(0 0 {POWER_S:.9g} {vbat:.6g})",
-        f"RSUP VSUP VBAT {uvlo.SOURCE_OHMS}",
-        "XDIV VBAT 0 TRIP HYST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider",
+        f"VSUP VSUP 0 PWL(0 0 {POWER_S:.9g} {level:.6g})",
+        *divider_lines,
         uvlo.pins(code),
         f"VDRIVE DRIVE 0 {uvlo.pwl(points)}",
         f"RDRIVE DRIVE HYST {BENCH_OHMS}",
     ])
-    vectors = {"vbat": "v(vbat)", "supply": "i(vsup)", "trip": "v(trip)", "hyst": "v(hyst)"}
-    wave = run_block(name, block_deck(f"divider tap at code {code}, VBAT = {vbat:.4f} V", body, end, temp),
+    wave = run_block(name, block_deck(f"divider tap at code {code}, input {level:.4f} V", body, end, temp),
                      vectors)
     time = wave["time"]
     rising = (time >= fast) & (time <= top)
     falling = time > top
-    return averaged(wave["hyst"], wave["trip"] / wave["vbat"], rising, falling, "divider")
+    level_wave = wave["sense"] if uvlo.part.cells == 2 else wave["vbat"]
+    return averaged(wave["hyst"], wave["trip"] / level_wave, rising, falling, "divider")
 
 
 def switch_level(tap):
@@ -133,20 +147,25 @@ def switch_level(tap):
     return float(hyst[np.argmin(np.abs(fraction - middle))])
 
 
-def model_edge(edge, vbat, code, temp):
-    """One edge's model threshold, with the block curves taken at VBAT = vbat."""
+def model_edge(edge, level, code, temp):
+    """One edge's model threshold, with the block curves taken at the input level.
+
+    The trip stage runs from VBAT, which is the tap, half of SENSE, for two cells.
+    """
+    vbat = level / uvlo.part.cells
     trip, vreg = trip_curve(f"trip_{edge}", vbat, temp)
-    tap = tap_curve(f"divider_{edge}", vbat, temp, code)
+    tap = tap_curve(f"divider_{edge}", level, temp, code)
     value, hyst, trip_at_fold, fraction = threshold.thresholds(trip, tap, edge, switch_level(tap))
-    print(f"note: model {edge} {value:.5f} V from curves at VBAT = {vbat:.4f} V: the loop turns at "
+    print(f"note: model {edge} {value:.5f} V from curves at an input of {level:.4f} V: the loop turns at "
           f"HYST = {hyst:.3f} V, TRIP = {trip_at_fold:.5f} V, ratio {1 / fraction:.5f}, VREG = {vreg:.4f} V")
     return value
 
 
 def model_thresholds(code, temp):
     """Both model thresholds, the block curves taken again at the first estimates."""
-    rise = model_edge("rise", FIRST_RISE_V, code, temp)
-    fall = model_edge("fall", FIRST_FALL_V, code, temp)
+    cells = uvlo.part.cells
+    rise = model_edge("rise", FIRST_RISE_V * cells, code, temp)
+    fall = model_edge("fall", FIRST_FALL_V * cells, code, temp)
     return model_edge("rise", rise, code, temp), model_edge("fall", fall, code, temp)
 
 
@@ -156,8 +175,9 @@ def transistor_thresholds(code, temp):
     if coarse is None:
         raise uvlo.BenchError("no rising threshold on the coarse ramp")
     readings = {}
-    for rate in (uvlo.SLOW_RATE, uvlo.SLOW_RATE / 2):
-        rise, fall, _ = uvlo.windowed(f"rate_{rate:g}", code, temp, coarse - uvlo.COARSE_LAG_V, rate=rate)
+    slow = uvlo.part.slow_rate
+    for rate in (slow, slow / 2):
+        rise, fall, _ = uvlo.windowed(f"rate_{rate:g}", code, temp, coarse - uvlo.part.coarse_lag_v, rate=rate)
         if rise is None or fall is None:
             raise uvlo.BenchError(f"a window at {rate / 1e3:g} mV/us proved nothing")
         readings[rate] = (rise, fall)
@@ -171,6 +191,7 @@ def transistor_thresholds(code, temp):
 
 
 def main():
+    uvlo.select()
     temp = uvlo.temperature()
     code = divider.CODE_MID
     try:

@@ -43,7 +43,7 @@ TRIP_NODES = ("vreg", "trip", "hyst", "nbias", "pbias", "out", "bgok")
 # divider at the mid code, hysteresis section shorted
 DIVIDER_STOP_S = 50e-6
 DIVIDER_SETTLED_S = 40e-6
-DIVIDER = "XDIV VBAT 0 TRIP HYST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider"
+DIVIDER = "XDIV VBAT VBAT 0 TRIP HYST 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider"
 DIVIDER_VECTORS = {"vbat": "v(vbat)", "supply": "i(vsup)", "trip": "v(trip)", "hyst": "v(hyst)"}
 DIVIDER_NODES = ("trip", "hyst")
 
@@ -52,8 +52,8 @@ MISMATCH_SAMPLES = 30
 # Measured by `signoff run signoff/ascul.toml` on 2026-12-25 at the mid code,
 # bias, pre-regulator and divider extracted
 MEASURED_CORNERS_V = {"sf": 2.853, "tt": 3.006, "fs": 3.159}
-MEASURED_SAMPLES_V = (2.884, 3.142)
-MEASURED_SIGMA_MV = 63.5
+MEASURED_SAMPLES_V = (2.881, 3.180)
+MEASURED_SIGMA_MV = 67.9
 
 # In ngspice the kit's sf and fs corners differ from tt only in the two
 # threshold voltages, because their mobility settings go unused, so the

@@ -11,11 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import search  # noqa: E402
+from model import divider, search  # noqa: E402
 
 SOURCES = ("logic/ascul_trim_search.sv", "logic/tb_ascul_trim_search.sv")
 TOP = "tb_ascul_trim_search"
-TABLE = "search_table.txt"
+TABLE = "search_table_{cells}cell.txt"
+LOG = "logic_{cells}cell.log"
 IMAGE = "tb_ascul_trim_search.vvp"
 COMPILE_TIMEOUT_S = 120
 RUN_TIMEOUT_S = 600
@@ -63,23 +64,32 @@ def main():
         raise BenchError("SIGNOFF_DIR is unset, so the bench has no folder (run it through signoff)")
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    planned = search.write_table(folder / TABLE)
-
     run(["iverilog", "-g2012", "-s", TOP, "-o", IMAGE, *(str(ROOT / name) for name in SOURCES)],
         folder, "compile.log", COMPILE_TIMEOUT_S)
-    log = run(["vvp", "-n", IMAGE, f"+table={TABLE}"], folder, "logic.log", RUN_TIMEOUT_S)
 
-    results = figures(log)
-    for line in log.splitlines():
-        if line.startswith("FAIL "):
-            print(f"note: {line}")
-    for name in ("failures", "reset_unknowns", "cases"):
-        print(f"{name} = {results[name]}")
+    # one run per range
+    totals = dict.fromkeys(FIGURES, 0)
+    for cells in divider.RANGES:
+        table = TABLE.format(cells=cells)
+        log_name = LOG.format(cells=cells)
+        label = "1 cell" if cells == 1 else f"{cells} cells"
+        planned = search.write_table(folder / table, cells)
+        log = run(["vvp", "-n", IMAGE, f"+table={table}"], folder, log_name, RUN_TIMEOUT_S)
 
-    if results["planned"] != planned:
-        raise BenchError(f"the bench planned {results['planned']} cases, the table holds {planned}")
-    if results["cases"] < planned:
-        raise BenchError(f"only {results['cases']} of {planned} cases ran")
+        results = figures(log)
+        for line in log.splitlines():
+            if line.startswith("FAIL "):
+                print(f"note: {label}: {line}")
+        print(f"note: {label}: " + ", ".join(f"{name} {results[name]}" for name in FIGURES))
+        if results["planned"] != planned:
+            raise BenchError(f"the bench planned {results['planned']} cases, {table} holds {planned}")
+        if results["cases"] < planned:
+            raise BenchError(f"only {results['cases']} of {planned} cases ran from {table}")
+        for name in FIGURES:
+            totals[name] += results[name]
+
+    for name in FIGURES:
+        print(f"{name} = {totals[name]}")
     return 0
 
 

@@ -8,7 +8,7 @@ RTRIM3 TRIM3 0 10k
 RTRIM2 TRIM2 0 10k
 RTRIM1 TRIM1 0 10k
 RTRIM0 TRIM0 0 10k
-XDUT VBAT 0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EA PG ascul_core
+XDUT VBAT 0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EA PG VBAT VBAT 0 ascul_core
 CLOAD OUT 0 2p
 
 * Voltage injection from PG to EA in the first run, current injection into PG in the second

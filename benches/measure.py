@@ -139,16 +139,18 @@ def average(time, values, t_start, t_stop):
     return float(area / (t_stop - t_start))
 
 
-def thresholds(time, vbat, out, after=None):
-    """Rising and falling thresholds: VBAT where OUT passes VBAT/2.
+def thresholds(time, vbat, out, after=None, rail=None):
+    """Rising and falling thresholds: VBAT where OUT passes half of its rail.
 
-    The falling threshold is the first one after the rise. A crossing that
-    never happens is returned as None.
+    The rail is VBAT itself unless given (the tap, when VBAT stands for the
+    pack top of the two-cell part). The falling threshold is the first one
+    after the rise. A crossing that never happens is returned as None.
     """
     time, vbat = _series(time, vbat)
     time, out = _series(time, out)
-    # Below 0.5 V of VBAT the output counts as low, so that both at 0 V is no edge.
-    difference = np.where(vbat > 0.5, out - vbat / 2, -0.25)
+    time, rail = _series(time, vbat if rail is None else rail)
+    # Below 0.5 V of the rail the output counts as low, so that both at 0 V is no edge.
+    difference = np.where(rail > 0.5, out - rail / 2, -0.25)
     rise_time = crossing(time, difference, 0.0, "rise", after=after)
     if rise_time is None:
         return None, None
@@ -189,26 +191,37 @@ class FalseSolution(RuntimeError):
     pass
 
 
-def check_solution(time, vbat, nodes, supply_current, margin_v=0.3, limit_a=1e-3, memory_s=20e-6):
+def check_solution(time, vbat, nodes, supply_current, margin_v=0.3, limit_a=1e-3, memory_s=20e-6,
+                   sense=None, sense_current=None):
     """Raise FalseSolution where the run left the physical range.
 
-    Every saved node must stay within -margin_v and the highest VBAT of the
-    last memory_s plus margin_v, because a node can only be above VBAT by the
-    charge it kept while VBAT was higher. The supply must never draw more than
-    limit_a.
+    Every saved node must stay within -margin_v and the highest supply of the
+    last memory_s plus margin_v, because a node can only be above the supply
+    by the charge it kept while the supply was higher. The supply is VBAT, or
+    the higher of VBAT and SENSE for the two-cell part. VBAT and SENSE
+    together must never draw more than limit_a.
     """
     time, vbat = _series(time, vbat)
     time, supply_current = _series(time, supply_current)
     if not nodes:
         raise ValueError("no nodes to check")
+    if (sense is None) != (sense_current is None):
+        raise ValueError("SENSE needs both its voltage and its current")
+    highest = vbat
+    drawn = np.abs(supply_current)
+    if sense is not None:
+        time, sense = _series(time, sense)
+        time, sense_current = _series(time, sense_current)
+        highest = np.maximum(vbat, sense)
+        drawn = drawn + np.abs(sense_current)
 
-    # highest VBAT over the trailing window, at every point
-    ceiling = np.empty_like(vbat)
+    # highest supply over the trailing window, at every point
+    ceiling = np.empty_like(highest)
     first = 0
     for index, now in enumerate(time):
         while time[first] < now - memory_s:
             first += 1
-        ceiling[index] = np.max(vbat[first:index + 1])
+        ceiling[index] = np.max(highest[first:index + 1])
     ceiling += margin_v
 
     for name, values in nodes.items():
@@ -216,14 +229,18 @@ def check_solution(time, vbat, nodes, supply_current, margin_v=0.3, limit_a=1e-3
         for label, bad in (("above", values > ceiling), ("below", values < -margin_v)):
             if np.any(bad):
                 index = int(np.flatnonzero(bad)[0])
+                supplies = f"VBAT {vbat[index]:.4g} V"
+                if sense is not None:
+                    supplies += f", SENSE {sense[index]:.4g} V"
                 raise FalseSolution(
                     f"false solution: {name} = {values[index]:.4g} V at {time[index] * 1e6:.3f} us "
-                    f"is {label} the rails (VBAT {vbat[index]:.4g} V)")
-    heavy = np.abs(supply_current) > limit_a
+                    f"is {label} the rails ({supplies})")
+    heavy = drawn > limit_a
     if np.any(heavy):
         index = int(np.flatnonzero(heavy)[0])
+        source = "VBAT draws" if sense is None else "VBAT and SENSE draw"
         raise FalseSolution(
-            f"false solution: VBAT draws {abs(supply_current[index]) * 1e3:.4g} mA at "
+            f"false solution: {source} {drawn[index] * 1e3:.4g} mA at "
             f"{time[index] * 1e6:.3f} us, over {limit_a * 1e3:g} mA")
 
 
@@ -234,8 +251,10 @@ class WindowError(ValueError):
 
 
 def window_threshold(time, vbat, out, hyst, vreg, fast_start, slow_start, slow_end, direction,
-                     proof_v=0.05):
-    """VBAT where OUT passes VBAT/2 inside the slow segment of a threshold ramp.
+                     proof_v=0.05, rail=None):
+    """VBAT where OUT passes half of its rail inside the slow segment of a threshold ramp.
+
+    The rail is VBAT unless given, as for thresholds().
 
     The reading proves its own window: OUT and HYST are in the state before
     the edge when the slow segment starts, the output made no edge in the fast
@@ -256,7 +275,8 @@ def window_threshold(time, vbat, out, hyst, vreg, fast_start, slow_start, slow_e
         raise ValueError(f"segment {fast_start:g}, {slow_start:g}, {slow_end:g} is not inside "
                          f"the record {time[0]:g}..{time[-1]:g}")
 
-    out_margin = np.asarray(out, dtype=float) - vbat / 2
+    _, rail = _series(time, vbat if rail is None else rail)
+    out_margin = np.asarray(out, dtype=float) - rail / 2
     hyst_margin = np.asarray(hyst, dtype=float) - np.asarray(vreg, dtype=float) / 2
     before = "rise" if direction == "rise" else "fall"
 

@@ -47,7 +47,7 @@ def compile_rtl(folder):
 def stimulus(vvp):
     period = 1 / CLOCK_HZ
     high = period / 2 - CLOCK_EDGE_S
-    reset_v, compare_v, check_v = search.RESET_V, search.COMPARE_V, search.CHECK_V
+    reset_v, compare_v, check_v = search.levels(uvlo.part.cells)
     lines = [
         # tester clock and controls in the 1.8 V domain
         f"VCLK CLK 0 PULSE(0 {LOGIC_V} {period / 2:.9g} {CLOCK_EDGE_S:.9g} {CLOCK_EDGE_S:.9g} {high:.9g} {period:.9g})",
@@ -77,7 +77,8 @@ def stimulus(vvp):
         lines.append(f"BTRIM{bit} TRIMDRIVE{bit} 0 V=v(VBAT)*v(C{bit})")
         lines.append(f"RTRIM{bit} TRIMDRIVE{bit} TRIM{bit} {uvlo.PIN_OHMS}")
 
-    # Tester supply: the requested level, slewed, from 0 V at power-up
+    # Tester supply: the requested level, slewed, from 0 V at power-up. For
+    # two cells it is the pack, and the tap follows at half.
     lines += [
         "VPOWER POWER 0 PWL(0 0 1u 1)",
         f"BLEVEL LEVEL 0 V=v(POWER)*({reset_v:.6g} + v(L0)*{compare_v - reset_v:.6g} "
@@ -124,13 +125,15 @@ def run_search(temp):
 
 
 def main():
+    part = uvlo.select()
     code, failed = run_search(uvlo.TRIM_TEMP)
     uvlo.report("code", code)
     uvlo.report("fail", int(failed))
     if failed:
         uvlo.report("rise_v", None, missing=0.0)
         return 0
-    rise, _, _ = uvlo.windowed("search_rise", code, uvlo.temperature(), search.TARGET_V, fall=False)
+    rise, _, _ = uvlo.windowed("search_rise", code, uvlo.temperature(), search.target(part.cells),
+                               fall=False)
     uvlo.report("rise_v", rise, missing=0.0)
     return 0
 

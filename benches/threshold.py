@@ -7,6 +7,7 @@ from model import divider
 
 
 def main():
+    uvlo.select()
     rise, _, _ = uvlo.untrimmed("threshold", divider.CODE_MID, uvlo.temperature())
     uvlo.report("rise_v", rise, missing=0.0)
     return 0

@@ -7,12 +7,13 @@ from model import divider
 
 
 def main():
+    part = uvlo.select()
     code, untrimmed = uvlo.trimmed_code()
     if code is None:
         uvlo.report("rise_v", None, missing=0.0)
         uvlo.report("hysteresis_v", None, missing=0.0)
         return 0
-    expected = divider.scaled_rising(code, untrimmed)
+    expected = divider.scaled_rising(code, untrimmed, cells=part.cells)
     rise, fall, _ = uvlo.windowed("trimmed", code, uvlo.temperature(), expected)
     print(f"note: untrimmed rising threshold {untrimmed:.4f} V at code 16, trim code {code}")
     if fall is not None:

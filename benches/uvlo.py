@@ -1,5 +1,6 @@
 """Stimulus, runs and threshold measurements shared by the UVLO command benches."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -13,7 +14,7 @@ if str(ROOT) not in sys.path:
 import measure  # noqa: E402
 from model import divider, trim  # noqa: E402
 
-TOP_FILES = ("circuits/ascul_core.spice", "circuits/ascul_uvlo.spice")
+TOP_FILES = ("circuits/ascul_core.spice", "circuits/ascul_uvlo.spice", "circuits/ascul_uvlo2.spice")
 TRIM_TEMP = 27
 SOURCE_OHMS = 10
 PIN_OHMS = "10k"
@@ -40,6 +41,12 @@ VECTORS = {
 }
 NODES = ("vbat", "out", "vreg", "trip", "hyst")
 
+# The two-cell part also saves the pack top and the string's top, and its
+# tap current is read in VTAP.
+VECTORS_2CELL = dict(VECTORS, supply="i(vtap)", sense="v(sense)", sense_supply="i(vsup)",
+                     top="v(xdut.top)")
+NODES_2CELL = NODES + ("top",)
+
 # Quasi-static thresholds
 # Halving SLOW_RATE moves both thresholds by 2 mV at most (design notes). The
 # time step stays under STEP_V of VBAT on the slow segment, because the output
@@ -53,6 +60,64 @@ PROOF_V = 0.050
 # The coarse pass reads high by the trip stage's lag at FAST_RATE (about
 # 25 mV) and by its time step, so the slow window starts this much lower.
 COARSE_LAG_V = 0.040
+
+
+@dataclass(frozen=True)
+class Range:
+    """Where the stimulus of one range sits.
+
+    The two-cell part is swept on SENSE, the pack top, with the tap at half
+    of it plus tap_offset_v. Its levels, rates and windows are the one-cell
+    ones times the number of cells, so the trip node sees the same ramps.
+    """
+    cells: int = 1
+    tap_offset_v: float = 0.0
+
+    @property
+    def scale(self):
+        return float(self.cells)
+
+    @property
+    def ramp_start_v(self):
+        return RAMP_START_V * self.scale
+
+    @property
+    def ramp_top_v(self):
+        return RAMP_TOP_V * self.scale
+
+    @property
+    def fast_rate(self):
+        return FAST_RATE * self.scale
+
+    @property
+    def slow_rate(self):
+        return SLOW_RATE * self.scale
+
+    @property
+    def step_v(self):
+        return STEP_V * self.scale
+
+    @property
+    def coarse_lag_v(self):
+        return COARSE_LAG_V * self.scale
+
+    @property
+    def suffix(self):
+        return "" if self.cells == 1 else "_2cell"
+
+
+part = Range()
+
+
+def select(cells=None, tap_offset_v=0.0):
+    """Set the range of this bench, from --cells on its command line unless given."""
+    global part
+    if cells is None:
+        parser = argparse.ArgumentParser()
+        parser.add_argument("--cells", type=int, choices=divider.RANGES, default=1)
+        cells = parser.parse_args().cells
+    part = Range(divider.check_cells(cells), tap_offset_v)
+    return part
 
 
 class BenchError(RuntimeError):
@@ -96,6 +161,21 @@ def set_code(code):
     return "\n".join(lines)
 
 
+def supplies(rng=None):
+    """Source network from VSUP: the cell, or the pack with its tap."""
+    rng = rng or part
+    if rng.cells == 1:
+        return [f"RSUP VSUP VBAT {SOURCE_OHMS}",
+                "XDUT VBAT 0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ascul_uvlo"]
+    # Each cell stays between 0 V and the pack when the two are unequal.
+    tap = f"min(max(v(VSUP)/2 + {rng.tap_offset_v:.6g}, 0), v(VSUP))"
+    return [f"RSUP VSUP SENSE {SOURCE_OHMS}",
+            f"BTAP TAPSOURCE 0 V={tap}",
+            "VTAP TAPSOURCE TAPIN 0",
+            f"RTAP TAPIN VBAT {SOURCE_OHMS}",
+            "XDUT VBAT SENSE 0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ascul_uvlo2"]
+
+
 def deck(title, stimulus, analysis, temp):
     env = environment()
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]]
@@ -103,10 +183,9 @@ def deck(title, stimulus, analysis, temp):
     return "\n".join(
         [f"* {title}"]
         + [f".include {path}" for path in includes]
+        + [stimulus]
+        + supplies()
         + [
-            stimulus,
-            f"RSUP VSUP VBAT {SOURCE_OHMS}",
-            "XDUT VBAT 0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ascul_uvlo",
             f"CLOAD OUT 0 {LOAD}",
             ".control",
             "set num_threads=1",
@@ -119,18 +198,21 @@ def deck(title, stimulus, analysis, temp):
     )
 
 
-def run(name, text, keys=None, extra=None):
+def run(name, text, keys=None, extra=None, memory_s=20e-6):
     """Run one deck in the bench's folder and return its checked waveforms.
 
     The deck writes with @WRDATA@, or with keys @WRDATA_key@ after each
     analysis, and gets back the waveforms of VECTORS and extra, one set for
     each key.
-    A run that left the rails raises measure.FalseSolution.
+    The swept input (VBAT, or SENSE for two cells) is also given as
+    "input". A run that left the rails raises measure.FalseSolution.
     """
     folder = Path(environment()["SIGNOFF_DIR"])
     deck_path = folder / f"{name}.sp"
     paths = {key: folder / f"{name}_{key}.txt" for key in keys} if keys else {None: folder / f"{name}.txt"}
-    vectors = dict(VECTORS, **(extra or {}))
+    two_cell = part.cells == 2
+    vectors = dict(VECTORS_2CELL if two_cell else VECTORS, **(extra or {}))
+    nodes = NODES_2CELL if two_cell else NODES
     saved = " ".join(vectors.values())
     for key, path in paths.items():
         if path.exists():
@@ -149,8 +231,10 @@ def run(name, text, keys=None, extra=None):
     waves = {}
     for key, path in paths.items():
         wave = measure.read_wrdata(path, list(vectors))
-        measure.check_solution(wave["time"], wave["vbat"], {node: wave[node] for node in NODES},
-                               wave["supply"])
+        measure.check_solution(wave["time"], wave["vbat"], {node: wave[node] for node in nodes},
+                               wave["supply"], sense=wave.get("sense"),
+                               sense_current=wave.get("sense_supply"), memory_s=memory_s)
+        wave["input"] = wave["sense"] if two_cell else wave["vbat"]
         waves[key] = wave
     return waves if keys else waves[None]
 
@@ -161,7 +245,8 @@ def pwl(points):
 
 def power_up():
     """Points from 0 V to the ramp start, held while the bias starts."""
-    return [(0.0, 0.0), (START_EDGE_S, RAMP_START_V), (START_EDGE_S + SETTLE_S, RAMP_START_V)]
+    start = part.ramp_start_v
+    return [(0.0, 0.0), (START_EDGE_S, start), (START_EDGE_S + SETTLE_S, start)]
 
 
 # Windowed ramps
@@ -177,23 +262,26 @@ class Window:
 
 
 def rising_window(expected_v):
-    return Window("rise", expected_v - WINDOW_BELOW_V, expected_v + WINDOW_BEYOND_V)
+    return Window("rise", expected_v - WINDOW_BELOW_V * part.scale,
+                  expected_v + WINDOW_BEYOND_V * part.scale)
 
 
 def falling_window(expected_v):
-    return Window("fall", expected_v + WINDOW_BELOW_V, expected_v - WINDOW_BEYOND_V)
+    return Window("fall", expected_v + WINDOW_BELOW_V * part.scale,
+                  expected_v - WINDOW_BEYOND_V * part.scale)
 
 
-def sweep(windows, rate=SLOW_RATE):
+def sweep(windows, rate=None):
     """PWL points through each window: fast to its start, then slow at rate to its end.
 
     Fills in each window's segment times and returns the points.
     """
+    rate = rate or part.slow_rate
     points = power_up()
     for window in windows:
         time, volts = points[-1]
         window.fast_start = time
-        time += abs(window.start_v - volts) / FAST_RATE
+        time += abs(window.start_v - volts) / part.fast_rate
         points.append((time, window.start_v))
         window.slow_start = time
         time += abs(window.end_v - window.start_v) / rate
@@ -205,31 +293,37 @@ def sweep(windows, rate=SLOW_RATE):
 def read_window(wave, window):
     """Threshold of one window, or None with a note when it proves nothing."""
     try:
-        return measure.window_threshold(wave["time"], wave["vbat"], wave["out"], wave["hyst"],
+        return measure.window_threshold(wave["time"], wave["input"], wave["out"], wave["hyst"],
                                         wave["vreg"], window.fast_start, window.slow_start,
-                                        window.slow_end, window.direction, proof_v=PROOF_V)
+                                        window.slow_end, window.direction, proof_v=PROOF_V,
+                                        rail=wave["vbat"])
     except measure.WindowError as error:
         print(f"note: {window.direction} window {window.start_v:.3f} to {window.end_v:.3f} V: {error}")
         return None
 
 
-def transient(stop, rate=SLOW_RATE):
-    step = STEP_V / rate
+def transient(stop, rate=None):
+    step = part.step_v / (rate or part.slow_rate)
     return f"tran {step / 20:.4g} {stop:.9g} 0 {step:.4g} uic"
 
 
 def coarse_rise(name, code, temp):
-    """Rising threshold on a 10 mV/us ramp to 4.5 V, the prior of a slow reading."""
+    """Rising threshold on a fast ramp to the top of the range, the prior of a slow reading.
+
+    The ramp runs at 10 mV/us to 4.5 V for one cell.
+    """
     points = power_up()
-    points.append((points[-1][0] + (RAMP_TOP_V - RAMP_START_V) / FAST_RATE, RAMP_TOP_V))
+    points.append((points[-1][0] + (part.ramp_top_v - part.ramp_start_v) / part.fast_rate,
+                   part.ramp_top_v))
     stimulus = f"VSUP VSUP 0 {pwl(points)}\n{pins(code)}"
     analysis = f"tran 0.05u {points[-1][0]:.9g} 0 0.1u uic\n@WRDATA@"
     wave = run(name, deck(f"coarse rising threshold at code {code}, {temp} C", stimulus, analysis, temp))
-    rise, _ = measure.thresholds(wave["time"], wave["vbat"], wave["out"], after=points[2][0])
+    rise, _ = measure.thresholds(wave["time"], wave["input"], wave["out"], after=points[2][0],
+                                 rail=wave["vbat"])
     return rise
 
 
-def windowed(name, code, temp, rise_expected, fall=True, rate=SLOW_RATE):
+def windowed(name, code, temp, rise_expected, fall=True, rate=None):
     """Quasi-static rising and falling thresholds at one code.
 
     The windows are placed from rise_expected, and the falling one from the
@@ -237,7 +331,7 @@ def windowed(name, code, temp, rise_expected, fall=True, rate=SLOW_RATE):
     """
     windows = [rising_window(rise_expected)]
     if fall:
-        ratio = divider.falling_ratio(code) / divider.rising_ratio(code)
+        ratio = divider.falling_ratio(code, part.cells) / divider.rising_ratio(code, part.cells)
         windows.append(falling_window(rise_expected * ratio))
     points = sweep(windows, rate)
     stimulus = f"VSUP VSUP 0 {pwl(points)}\n{pins(code)}"
@@ -257,7 +351,7 @@ def untrimmed(name, code, temp, fall=False):
         print(f"note: no rising threshold on the coarse ramp at code {code}")
         return None, None, None
     print(f"note: coarse rising threshold {coarse:.4f} V at code {code}")
-    return windowed(name, code, temp, coarse - COARSE_LAG_V, fall)
+    return windowed(name, code, temp, coarse - part.coarse_lag_v, fall)
 
 
 def rising_at_codes(name, codes, temp, expected):
@@ -292,7 +386,7 @@ def trimmed_code(name="trim_search"):
         print("note: no quasi-static rising threshold at the mid code, so the part is not trimmed")
         return None, None
     try:
-        return trim.choose_code(rise, window_start_v=window.start_v), rise
+        return trim.choose_code(rise, window_start_v=window.start_v, cells=part.cells), rise
     except trim.TrimError as error:
         print(f"note: {error}, so the part is not trimmed")
         return None, rise

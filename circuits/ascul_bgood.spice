@@ -68,7 +68,7 @@ XMSM SX SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=3 m=4 ad=0.122 as=0.122
 * 24 PMOS of W=0.42 L=4 in series, 0.42/96 in all, gates on VSS; fewer
 * devices put the level at ss, -40 C above 2.1 V, more drop it under 1 V at
 * ff, 85 C
-XMSU1 PU1 VSS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSU1 PU1 VSS CHAINTOP VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU2 PU2 VSS PU1 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU3 PU3 VSS PU2 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU4 PU4 VSS PU3 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -92,6 +92,17 @@ XMSU21 PU21 VSS PU20 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.
 XMSU22 PU22 VSS PU21 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU23 PU23 VSS PU22 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSU24 SX VSS PU23 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hysteresis of the supply check
+* Three more chain devices sit above the 24, bypassed while the supply is
+* low. Once SUPPLYOK is high the bypass opens, the chain weakens, and VREG
+* must fall 25 to 70 mV below the release level to hold again. With about
+* 8 mV only, a sample releasing in dropout at ss, -40 C chattered: BGOK's
+* rise pulled VREG down by 15 mV and brought the hold back. The extra
+* devices load SX, not SA, so a dip is still caught as fast.
+XMSH1 CHAIN1 VSS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSH2 CHAIN2 VSS CHAIN1 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSH3 CHAINTOP VSS CHAIN2 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSB CHAINTOP SUPPLYOK VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SX moves slowly near the level. The inverter's PMOS is long, so that while
 * SX passes mid-rail it draws tens of nA from VREG and not microamps, which
 * pulled VREG down in dropout and made the check chatter; its NMOS stays

@@ -2,11 +2,12 @@ ASCUL datasheet
 ===============
 
 ASCUL is an under-voltage lockout for one Li-ion cell on the SKY130 PDK,
-built from its 5 V devices and powered from the cell alone. OUT goes high
+built from its 5 V devices and powered from the cell alone. A second top
+level serves a pack of two cells (Two-cell part, below). OUT goes high
 once VBAT rises past 3.00 V and low again about 0.3 V lower, and it drives the
 2 pF gate of the radio's load switch directly. The threshold needs no
 bandgap: it is the gate voltage of an NMOS at the bias current, trimmed once
-at 27 C with a 5-bit code. The whole IP draws 3.37 uA at 3.6 V and tt
+at 27 C with a 5-bit code. The whole IP draws 3.36 uA at 3.6 V and tt
 (quiescent, in the run of the Specification section).
 
 Every figure below names the run that made it and says where it comes from:
@@ -50,11 +51,15 @@ the top of the string behind PMOS switches.
 Until a copy of I_B beats a reference current and VREG has headroom, a
 bias-good detector holds OUT low and forces the hysteresis switch on, so the
 part powers up at its rising threshold. On a slow power-up the detector lets
-go between 1.247 V (ff_hot) and 2.054 V (ss_cold), below every threshold the
+go between 1.246 V (ff_hot) and 2.050 V (ss_cold), below every threshold the
 trim can set (``signoff sim signoff/ascul.toml release`` at the five corners,
-2026-12-25). A 1 us dip of VREG to 1.0 V is caught within 1.50 to 1.63 us in
-transient runs of the detector alone at every corner and temperature (design
-notes, Bias-good detector).
+2026-12-25, on the schematic). Its supply check has 27 to 68 mV of
+hysteresis in VBAT, so the hold comes back between 1.177 V (ff_hot) and
+2.024 V (ss_cold), above a dip to 1 V. A 1 us dip of VREG to 1.0 V was caught
+within 1.50 to 1.63 us in transient runs of the detector alone, made before
+the check had hysteresis, and the gating rows below still hold OUT low
+through a dip to 1 V on the whole circuit (design notes, Bias-good
+detector).
 
 Specification
 -------------
@@ -72,29 +77,29 @@ function_typical, output edges           exactly 2        2                tt   
 function, output edges                   exactly 2        2                every corner                   extracted core
 rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.030 V          ss_cold -40 C, 2.987 to 3.030  extracted core
 rise_untrimmed, code 16                  2.55 to 3.45 V   3.159 V          fs, 2.853 to 3.159             extracted core
-rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.142 V          tt sample 22, 2.884 to 3.142   extracted core
+rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.180 V          tt sample 22, 2.881 to 3.180   extracted core
 hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.330 V          sf -40 C, 0.296 to 0.330       extracted core
-trim_range_down                          at least 16%     17.88%           ff_hot, 17.88 to 17.90         extracted core
-trim_range_up                            at least 16%     16.69%           ff_hot, 16.69 to 16.73         extracted core
-trim_step_max                            at most 1.5%     1.20%            ff_hot, 1.16 to 1.20           extracted core
-trim_step_min                            at least 0.5%    1.09%            ff_hot, 1.09 to 1.10           extracted core
-ramp_held_low, 100 us ramp               at least 2.80 V  3.064 V          tt, 3.064 to 3.095             extracted core
+trim_range_down                          at least 16%     17.86%           sf, 17.86 to 17.89             extracted core
+trim_range_up                            at least 16%     16.68%           ff_hot, 16.68 to 16.72         extracted core
+trim_step_max                            at most 1.5%     1.20%            ff_hot, 1.17 to 1.20           extracted core
+trim_step_min                            at least 0.5%    1.08%            ff_hot, 1.08 to 1.10           extracted core
+ramp_held_low, 100 us ramp               at least 2.80 V  3.067 V          tt, 3.067 to 3.097             extracted core
 ramp_high_by_3v3, 100 us ramp            at least 3.0 V   3.300 V          every corner                   extracted core
 ramp_bias_start                          at least 0.05 uA 0.173 uA         ss_cold, 0.173 to 0.327        extracted core
-fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    0.99 us          ss_cold, 0.61 to 0.99          extracted core
-quiescent at 3.6 V                       at most 8 uA     3.37 uA          tt                             extracted core
-prereg_stability, phase margin           at least 45 deg  71.9 deg         fs, 71.9 to 73.6               extracted core
-model_agreement, both edges              at most 20 mV    4.03 mV          ff_hot, 2.64 to 4.03           model against extracted core
+fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.07 us          ss_cold, 0.69 to 1.07          extracted core
+quiescent at 3.6 V                       at most 8 uA     3.36 uA          tt                             extracted core
+prereg_stability, phase margin           at least 45 deg  71.8 deg         fs, 71.8 to 73.5               extracted core
+model_agreement, both edges              at most 20 mV    4.06 mV          ff_hot, 2.63 to 4.06           model against extracted core
 ripple_immunity (stretch)                0 extra edges    0                every corner                   extracted core
-prereg_rejection (stretch)               at least 26 dB   29.9 dB          ss_cold, 29.9 to 31.0          extracted core
-gating_fast_edge (own row)               at most 0.3 V    1.0 mV           ss_cold, 0.75 to 1.0 mV        extracted core
-gating_fast_edge_mismatch, 30 samples    at most 0.3 V    0.81 mV          ff_hot sample 4                extracted core
+prereg_rejection (stretch)               at least 26 dB   29.97 dB         ss_cold, 29.97 to 31.0         extracted core
+gating_fast_edge (own row)               at most 0.3 V    0.99 mV          ss_cold, 0.75 to 0.99 mV       extracted core
+gating_fast_edge_mismatch, 30 samples    at most 0.3 V    0.85 mV          ff_hot sample 24               extracted core
 function_mismatch (own row)              exactly 2        2                180 runs, see below            extracted core
 hold_mismatch (own row)                  exactly 2        2                180 runs, see below            extracted core
 search_rise_trimmed at -40, 27, 85 C     2.85 to 3.15 V   3.030 V          ss_cold -40 C, 2.987 to 3.030  extracted core
-search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.041 V          tt, 2.985 to 3.041             extracted core
-logic_bench, 1812 cases                  0 failures       0                Icarus, one run                RTL
-logic_reset                              0 unknown bits   0                Icarus, one run                RTL
+search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.038 V          tt, 2.978 to 3.038             extracted core
+logic_bench, 3965 cases                  0 failures       0                Icarus, both ranges            RTL
+logic_reset                              0 unknown bits   0                Icarus, both ranges            RTL
 flow_setup_slow, flow_hold_slow          at least 0 ns    0.582 ns         slow, setup 9.394 ns           routed block
 flow_setup_fast, flow_hold_fast          at least 0 ns    0.204 ns         fast, setup 9.812 ns           routed block
 flow_route                               0 violations     0                detailed route                 routed block
@@ -122,7 +127,7 @@ Cell          Area      Wiring capacitance Own row, worst of five corners
 ============= ========= ================== =====================================================
 ascul_bias    2766 um2  42.7 fF            I_B 0.161 uA at ss_cold (0.13 to 0.42 uA)
 ascul_prereg  4048 um2  230.8 fF           VREG 2.415 V at ss_cold (1.8 to 2.5 V)
-ascul_divider 17935 um2 599.8 fF           tap ratio 2.7799 at fs (2.766 to 2.796)
+ascul_divider 24674 um2 1515.8 fF          tap ratio 2.7801 at fs (2.766 to 2.796)
 ============= ========= ================== =====================================================
 
 .. image:: layout_ascul_bias.png
@@ -234,14 +239,14 @@ Corner   Code  -40 C    27 C     85 C
 ======== ===== ======== ======== ========
 tt       16    3.017 V  3.006 V  3.005 V
 ss_cold  15    3.030 V  3.010 V  3.000 V
-ff_hot   16    2.987 V  2.993 V  3.008 V
+ff_hot   16    2.987 V  2.993 V  3.009 V
 sf       21    3.026 V  3.012 V  3.007 V
 fs       12    3.025 V  3.017 V  3.018 V
 ======== ===== ======== ======== ========
 
 The search finds the production trim function's code at every corner (design
-notes, Trim search). On 30 mismatch samples at tt it finds codes 12 to 20, and
-the trimmed threshold lies at 2.985 to 3.041 V at -40 and 85 C.
+notes, Trim search). On 30 mismatch samples at tt it finds codes 11 to 20, and
+the trimmed threshold lies at 2.978 to 3.038 V at -40 and 85 C.
 
 The block goes through the stock OpenROAD flow for sky130hd at 50 MHz
 (``signoff run signoff/ascul.toml``, bench ``flow``, 2026-12-25). It has 214
@@ -251,6 +256,124 @@ is 9.394 ns at the slow Liberty corner (ss, 100 C, 1.60 V) and 9.812 ns at the
 fast one (ff, -40 C, 1.95 V), and the worst hold slack 0.582 and 0.204 ns.
 
 .. image:: layout_ascul_trim_search.png
+
+Two-cell part
+-------------
+
+ascul_uvlo2 is the same core for a pack of two Li-ion cells in series. Every
+device runs from VBAT, which is the tap between the two cells, so the IP's
+devices work at one cell's voltage and only the divider sees the pack. The pack
+top enters on SENSE, which drives only the divider through a pre-divider of
+90 units of the divider's own res_xhigh_po. OUT goes high once SENSE rises
+past 6.00 V and low again about 0.6 V lower, and swings from VSS to the tap.
+
+::
+
+    pack +  ─────────────── SENSE
+            [upper cell]
+    tap     ──┬──────────── VBAT     (supply of the whole IP)
+            [lower cell]
+    pack -  ──┴──────────── VSS
+                            OUT      to the load switch, VSS or VBAT
+                            TRIM4..0 from the SoC, VSS or VBAT
+
+============== ========= ===================== ===========================================
+Port           Direction Level                 Function
+============== ========= ===================== ===========================================
+VBAT           supply    0 to 4.5 V            tap between the cells, the only supply
+SENSE          input     0 to 8.4 V, 9 V max   pack top, drives the divider only
+VSS            ground    0 V                   pack bottom
+OUT            output    VSS or VBAT           high when the pack is good, for a 2 pF load
+TRIM4 to TRIM0 input     VSS or VBAT, static   threshold code, as in one-cell use
+============== ========= ===================== ===========================================
+
+Inside ascul_uvlo2 the string's top node TOP is left to the pre-divider, and
+the strap RANGE is on VBAT, where it turns on an NMOS that shorts two of the
+6.5 hysteresis units, so the hysteresis is about 10% of the threshold instead
+of 13%. ascul_uvlo joins SENSE and TOP to VBAT and RANGE to VSS, so the
+one-cell part is unchanged by the two-cell devices.
+
+The rising threshold at code c is VTRIP (90 + 73 + c) / 32, 6.03 V at code 16
+and 6.00 V at code 15 for a typical part. Each code adds one unit, 33.7 mV
+(0.56%). The production trim and the trim search take the range:
+
+    $ python3 -m model.trim 6.10 --window-start 5.83 --cells 2
+    13
+
+A part can be trimmed when its code-16 reading lies from 5.536 to 6.589 V,
+which is an untrimmed error from -8.2% to +9.2% of the 6.03 V that a typical
+part reads. The trim refuses a reading outside that band. The search's tester
+levels are 5.20 V (reset), 6.017 V (compare) and 5.983 V (check), with the
+same clock, slew and counts as in one-cell use.
+
+From ``signoff run signoff/ascul.toml`` of 2026-12-25 on the extracted core,
+at the five corners, with the tap at half of SENSE where a row does not set
+it. These rows are our own, each with the suffix _2cell.
+
+======================================== ================ ================ ============================== ===============
+Row                                      Limit            Worst value      Where, and the range            Source
+======================================== ================ ================ ============================== ===============
+rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.037 V          tt -40 C, 5.971 to 6.037       extracted core
+hysteresis_trimmed_2cell, same points    0.50 to 0.70 V   0.553 V          sf 85 C, 0.553 to 0.609        extracted core
+function_2cell, 0 to 8.4 to 0 V          exactly 2        2                every corner                   extracted core
+function_tap_high_2cell, lower cell high exactly 2        2                every corner                   extracted core
+function_tap_low_2cell, upper cell high  exactly 2        2                every corner                   extracted core
+fall_delay_2cell, 6.4 to 5.0 V in 1 us   at most 20 us    2.55 us          ss_cold, 1.66 to 2.55          extracted core
+ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.181 V          fs, 6.181 to 6.243             extracted core
+search_rise_trimmed_2cell                5.70 to 6.30 V   6.066 V          ss_cold -40 C, 6.001 to 6.066  extracted core
+rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.398 V          tt sample 22, 5.802 to 6.398   extracted core
+model_agreement_2cell, both edges        at most 20 mV    6.85 mV          sf, 2.92 to 6.85               model against extracted core
+divider_ratio_2cell, SENSE / TRIP        5.578 to 5.609   5.5884           ff_hot, 5.5884 to 5.5894       extracted divider
+======================================== ================ ================ ============================== ===============
+
+The trimmed rows take the code of the production trim function at 27 C
+(15 at tt, 12 at ss_cold, 15 at ff_hot, 24 at sf, 6 at fs). The search finds
+15, 13, 16, 25 and 6. At three corners it lands one code higher than the trim
+function, because the function reads the part quasi-statically at 1 mV/us of
+SENSE, which lies about 14 mV (0.24%) above the zero-rate threshold, close to
+half of a two-cell step, while the search compares the part at rest. Both
+codes trim the part within 5.97 to 6.07 V at every corner and temperature. The
+tap-ratio row is one of signoff/ascul_core.toml, on the extracted divider
+alone with TOP inside and the hysteresis section shorted, 179/32 = 5.594 by
+design.
+
+The untrimmed spread decides how many parts the two-cell trim reaches. On 30
+mismatch samples at each corner (the rise_untrimmed_2cell_mismatch row at tt,
+``make share-2cell`` at the others, 2026-12-25):
+
+========= ================== ==================
+Corner    Code-16 reading    Inside the reach
+========= ================== ==================
+tt        5.802 to 6.398 V   30 of 30
+ss_cold   5.960 to 6.478 V   30 of 30
+ff_hot    5.774 to 6.440 V   30 of 30
+sf        5.497 to 6.087 V   28 of 30
+fs        6.108 to 6.709 V   29 of 30
+========= ================== ==================
+
+A part outside the reach is refused by the trim and failed by the search.
+At the corner combination ss, low resistors, -40 C, which the signed-off
+corners leave out, even the nominal part reads 6.626 V and cannot be trimmed
+(design notes, Corner crossings). That is the cost of keeping every device
+on 5 V: the one-cell trim has twice the reach.
+
+The divider draws SENSE / 4.5 Mohm from the pack top and nothing from the
+tap. The rest of the IP draws from the tap as in one-cell use. With SENSE at
+8.4 V and the tap at 4.2 V, code 16 (``make stress``, 2026-12-25, extracted
+core):
+
+========= ============== ==============
+Corner    From SENSE     From the tap
+========= ============== ==============
+ff_hot    2.14 uA        2.88 uA
+ss_cold   1.58 uA        1.38 uA
+========= ============== ==============
+
+SENSE draws 1.60 uA at 7.2 V at tt (divider_ratio_2cell's bench). No device
+terminal pair exceeds 5.0 V with SENSE at 9 V and the tap anywhere from 0 to
+4.5 V (4.917 V at most at ff_hot, 4.952 V at ss_cold), the divider's
+junctions see 16 mV of forward bias at most with the cells 0.4 V apart, and an off trim
+switch leaks 12 pA at most at ff, 85 C (design notes, Two-cell range).
 
 Curves
 ------
@@ -272,8 +395,8 @@ The rising threshold at each of the 32 codes, 27 C.
 Both thresholds against the VBAT ramp rate at tt, code 16. The trip stage's
 lag raises the rising threshold and lowers the falling one as the ramp gets
 faster. From 0.5 to 100 mV/us the rising threshold moves from 3.006 to
-3.123 V and the falling one from 2.692 to 2.590 V (``make datasheet-curves``
-on 2026-12-25).
+3.132 V and the falling one from 2.692 to 2.583 V (the runs of ``make
+datasheet-curves`` on 2026-12-25).
 
 .. image:: datasheet_transient.png
 
@@ -291,7 +414,7 @@ Error budget
 The untrimmed rising threshold is VTRIP times the divider's ratio. ``make
 budget`` moves one quantity at a time, runs the trip chain and the divider
 alone at tt, and sums the moves. On 2026-12-25, with the bias, pre-regulator
-and divider extracted, VTRIP is 1082.3 mV and the ratio 2.7806 at code 16,
+and divider extracted and before the two-cell devices joined the divider, VTRIP is 1082.3 mV and the ratio 2.7806 at code 16,
 for 3.009 V.
 
 ====================== ========================= ===========================
@@ -312,7 +435,7 @@ Untrimmed threshold                Range
 predicted, worst-case sum          2.523 to 3.541 V
 predicted, root-sum-square         2.719 to 3.300 V
 measured, five corners             2.853 to 3.159 V
-measured, 30 samples at tt         2.884 to 3.142 V (sigma 63.5 mV)
+measured, 30 samples at tt         2.881 to 3.180 V (sigma 67.9 mV)
 ================================== =================================
 
 The trim accepts readings from 2.57 to 3.45 V, so a part at the far end of
@@ -327,7 +450,8 @@ This is an estimate from .noise, not a measured jitter. At tt and 27 C the
 trip chain at its switching point gives 133 uV rms referred to TRIP, from 1
 Hz to 1 GHz, with the divider's thermal noise added by hand because ngspice
 gives res_xhigh_po bodies none. At VBAT this is about 0.37 mV rms of
-threshold noise, from ``make budget`` on 2026-12-25. The same estimate gives
+threshold noise, from ``make budget`` on 2026-12-25, before the two-cell
+devices joined the divider. The same estimate gives
 0.27 mV rms at ss_cold and 0.53 mV rms at ff_hot.
 
 
@@ -348,11 +472,11 @@ and taken to zero rate.
 ======== =========== =========== =========== =========== =========
 Corner   Model rise  Part rise   Model fall  Part fall   Worst gap
 ======== =========== =========== =========== =========== =========
-tt       3.0024 V    3.0000 V    2.6925 V    2.6951 V    2.64 mV
-ss_cold  3.0625 V    3.0597 V    2.7411 V    2.7427 V    2.80 mV
-ff_hot   3.0065 V    3.0025 V    2.7145 V    2.7150 V    4.03 mV
-sf       2.8494 V    2.8471 V    2.5578 V    2.5609 V    3.15 mV
-fs       3.1567 V    3.1534 V    2.8295 V    2.8310 V    3.21 mV
+tt       3.0026 V    3.0001 V    2.6927 V    2.6954 V    2.63 mV
+ss_cold  3.0626 V    3.0597 V    2.7413 V    2.7429 V    2.85 mV
+ff_hot   3.0067 V    3.0027 V    2.7148 V    2.7153 V    4.06 mV
+sf       2.8497 V    2.8473 V    2.5581 V    2.5613 V    3.16 mV
+fs       3.1567 V    3.1535 V    2.8297 V    2.8313 V    3.15 mV
 ======== =========== =========== =========== =========== =========
 
 Changes from the published design
@@ -384,16 +508,16 @@ run of the Drawn cells section.
        2.1 V, so every block works from VBAT = 2.05 V, and the error path is
        a current mirror into sixteen pass units.
      - prereg_output on the extracted pre-regulator alone, 2.014 to 2.415 V.
-       prereg_stability 71.9 to 73.6 degrees, prereg_rejection 29.9 dB or
+       prereg_stability 71.8 to 73.5 degrees, prereg_rejection 29.97 dB or
        more up to 100 kHz.
    * - 2.5 uA bias and about 12 uA in all.
-     - I_B 0.246 uA at tt, 3.37 uA in all.
-     - quiescent, 3.37 uA at tt. bias_current on the extracted bias alone,
+     - I_B 0.246 uA at tt, 3.36 uA in all.
+     - quiescent, 3.36 uA at tt. bias_current on the extracted bias alone,
        0.161 to 0.363 uA.
    * - No trim. The threshold holds within about 8%.
      - Five PMOS-switched trim sections at the top of the string, one at
        27 C, with the NMOS switch kept only for the hysteresis at the bottom.
-     - trim_range_down 17.9%, trim_range_up 16.7%, steps 1.09 to 1.20%. The
+     - trim_range_down 17.9%, trim_range_up 16.7%, steps 1.08 to 1.20%. The
        untrimmed rising threshold spreads from 2.853 V (sf) to 3.159 V (fs)
        and trims to 2.987 to 3.030 V.
    * - The hysteresis section is sized by equation (7) for a set VREG.
@@ -401,15 +525,15 @@ run of the Drawn cells section.
        divider, its half unit a paralleled pair, so the ratio holds over
        process and the threshold pair keeps its ratio after trim.
      - hysteresis_trimmed 0.296 to 0.330 V at every corner and temperature.
-       divider_ratio on the extracted divider, 2.7799 to 2.7802 against
+       divider_ratio on the extracted divider, 2.7801 to 2.7805 against
        89/32.
    * - The output is the second inverter, and its delay grows with the load.
      - A level shifter to VBAT and a buffer drive the 2 pF gate.
-     - fall_delay 0.61 to 0.99 us. ramp_high_by_3v3, 3.300 V.
+     - fall_delay 0.69 to 1.07 us. ramp_high_by_3v3, 3.300 V.
    * - Nothing holds the output while the bias starts.
      - A bias-good detector, on a copy of I_B against a reference current and
        on VREG headroom, holds OUT low and selects the rising threshold.
      - function_mismatch and hold_mismatch: 2 edges of OUT and of the
        detector on each of 30 samples at tt, ss_cold and ff_hot, at -40 and
        85 C. gating_fast_edge under 1 mV on 1 us edges and a 5 us dip to 1 V.
-       ramp_held_low 3.064 V or more.
+       ramp_held_low 3.067 V or more.

@@ -96,34 +96,36 @@ sixteenth of the reference, and the ``function`` bench prints the copy over
 that level at VBAT = 3.6 V on the rising side of its triangle as
 ``release_margin``.
 
-The margin on 30 mismatch samples, from ``signoff sim signoff/ascul.toml
-function --corner CORNER --samples 30 --at temp=-40,85`` on the schematic
-(run on 2026-12-25, with the supply check below), nominal beside the samples:
+The margin on 30 mismatch samples, from the function_mismatch row of
+``signoff run signoff/ascul.toml`` of 2026-12-25 (bias, pre-regulator and
+divider extracted), with the nominal part from ``signoff sim
+signoff/ascul.toml function --corner tt,ss_cold,ff_hot --at temp=-40,85
+--samples 0`` on the same netlist:
 
 ========= ====== ========= ======= ======= ======== ======= =================
 Corner    Temp   Nominal   Mean    Sigma   Lowest   Highest (mean - 4)/sigma
 ========= ====== ========= ======= ======= ======== ======= =================
-tt         -40 C 6.90      7.17    0.99    4.92     9.19    3.2
-tt          85 C 21.2      21.7    1.69    17.5     25.2    10.4
-ss_cold    -40 C 6.33      6.59    0.94    4.49     8.49    2.8
-ss_cold     85 C 19.8      20.2    1.64    16.3     23.7    9.9
-ff_hot     -40 C 7.91      8.20    1.10    5.69     10.4    3.8
-ff_hot      85 C 23.7      24.2    1.79    19.8     28.0    11.3
+tt         -40 C 6.89      7.01    0.91    4.87     8.68    3.3
+tt          85 C 21.2      21.4    1.57    17.4     24.3    11.1
+ss_cold    -40 C 6.32      6.43    0.86    4.44     8.02    2.8
+ss_cold     85 C 19.8      19.9    1.52    16.1     22.8    10.5
+ff_hot     -40 C 7.90      8.02    1.01    5.63     9.84    4.0
+ff_hot      85 C 23.7      23.9    1.65    19.7     26.9    12.0
 ========= ====== ========= ======= ======= ======== ======= =================
 
-The whole ``signoff run signoff/ascul.toml`` of 2026-12-25, with the bias,
-pre-regulator and divider extracted, gave the same figures to the digits
-shown (the function_mismatch and hold_mismatch rows). The settled I_B is at
-least four times the release current on every sample, the lowest being 4.49
-at ss, -40 C. Every sample gives two output edges and
+The settled I_B is at least four times the release current on every sample,
+the lowest being 4.44 at ss, -40 C. Every sample gives two output edges and
 two BGOK edges (``function.hold_edges``, counted while VREG is above 1 V).
+The samples are not the parts of earlier runs: every device added to the
+netlist moves the order of the mismatch draws.
 
-Mismatch sample 22 is kept as a named case: with the first detector (a
-7.4 Mohm res_xhigh_po load against a fixed trip level) it held OUT low to
-VBAT = 4.16 V at tt and at ss_cold, -40 C and then toggled it every 2 us. In
-the runs above it reads margins of 8.15 (tt, -40 C, copy 163.4 nA against
-20.0 nA) and 7.55 (ss_cold, -40 C, 145.3 nA against 19.3 nA), with two
-edges of OUT and of BGOK.
+Mismatch sample 22 was a named case: with the first detector (a 7.4 Mohm
+res_xhigh_po load against a fixed trip level) it held OUT low to VBAT =
+4.16 V at tt and at ss_cold, -40 C and then toggled it every 2 us. Since the
+two-cell devices joined the divider, the number 22 draws another part. In the
+runs above it reads margins of 8.33 (tt, -40 C, copy 158.4 nA against
+19.0 nA) and 7.71 (ss_cold, -40 C, 140.7 nA against 18.2 nA), with two edges
+of OUT and of BGOK.
 
 Supply check. VREG is good once it passes the two gate voltages of a PMOS and
 an NMOS diode in series plus some overdrive: four copies of that stack's
@@ -162,22 +164,34 @@ level attempted with this topology (longer and shorter stacks, other sink
 ratios, an NMOS chain with a PMOS mirror) drifted by 4 to 5 mV/K, and a level
 moved down to help the cold end fell under 1 V at ff, 85 C, where the dip to
 1 V must still be caught. So the level sits at 2.04 V at ss, -40 C, and the
-detector there releases at VBAT = 2.054 V, 54 mV above the 2.0 V that the plan
+detector there releases at VBAT = 2.050 V, 50 mV above the 2.0 V that the plan
 gives. The lowest threshold it must let through at that corner is the falling
 threshold of code 0, about 2.27 V (rising 2.555 V less 0.28 V of hysteresis),
 so the trim range is still measured as a crossing.
 
+The check had about 8 mV of hysteresis of its own, and that was too little
+once a part released in dropout (Failures and fixes, BGOK chattered on a new
+mismatch draw). Three more PMOS now sit at the top of the chain, bypassed by
+a PMOS whose gate is SUPPLYOK. While the supply is low the bypass is on and
+the release level is that of the 24 devices above. Once SUPPLYOK is high the
+bypass opens, the chain has 27 devices, and VREG must fall further before SX
+rises again. The devices load SX and not SA, so SA still follows a dip. The
+table above is from the block before this change and was not run again.
+
 The ``release`` bench ramps VBAT from 0 to 2.4 V in 1 ms and back and reads
 where BGOK passes VREG/2 (``signoff sim signoff/ascul.toml release --corner
-CORNER`` on the schematic, 2026-12-25): release at 1.657 V and hold at
-1.641 V at tt, 2.054 / 2.040 V at ss_cold, 1.247 / 1.216 V at ff_hot,
-1.601 / 1.581 V at sf and 1.705 / 1.691 V at fs. The output stays under 1 mV
-up to 2.4 V at every corner. On 30 mismatch samples
-(``--samples 30``) the release lies at 2.014 to 2.128 V (sigma 30 mV) at
-ss_cold, -40 C, 140 mV or 4.7 sigma under that falling threshold at its worst,
-and the hold at 1.152 to 1.324 V (sigma 45 mV) at ff_hot, 85 C, 152 mV or 3.4
-sigma above the dip. ``gating`` on 30 samples at ff_hot keeps the output
-under 0.81 mV.
+CORNER`` on the schematic, 2026-12-25, with the hysteresis): release at
+1.656 V and hold at 1.620 V at tt, 2.050 / 2.024 V at ss_cold, 1.246 /
+1.177 V at ff_hot, 1.600 / 1.558 V at sf and 1.704 / 1.671 V at fs, 27 to
+68 mV of hysteresis in VBAT. The output stays under 1 mV up to 2.4 V at every
+corner. On 30 mismatch samples (a scratch configuration with rows on
+release_v at ss_cold, -40 C and hold_v at ff_hot, 85 C, ``--samples 30``) the
+release lies at 2.014 to 2.123 V at ss_cold, -40 C, 145 mV under that falling
+threshold at its worst, and the hold at 1.102 to 1.292 V (sigma 50 mV) at
+ff_hot, 85 C, 102 mV or 2.0 sigma above the dip. That margin was 152 mV
+before the hysteresis. ``gating`` on 30 samples at ff_hot, the
+gating_fast_edge_mismatch row, keeps the output under 0.85 mV through the dip
+to 1 V.
 
 Measuring a threshold
 ---------------------
@@ -210,8 +224,8 @@ threshold by 1.78 mV and the falling one by -0.85 mV at tt, and by
 1.73 mV and -1.03 mV at ss_cold (``signoff sim signoff/ascul.toml lag
 --corner tt`` and ``--corner ss_cold``, on the schematic with the settings of
 the section below and the first bias-good detector). The same bench on the present
-circuit, with the bias, pre-regulator and divider extracted, gives 1.76 mV and
--0.93 mV at tt (``signoff sim signoff/ascul.toml lag --corner tt``,
+circuit, with the bias, pre-regulator and divider extracted, gives 1.79 mV and
+-0.95 mV at tt (``signoff sim signoff/ascul.toml lag --corner tt``,
 2026-12-25).
 
 Simulator settings and false solutions
@@ -318,19 +332,20 @@ first, and again at the thresholds that these give.
 The transistor thresholds of the whole circuit come from two quasi-static
 reads, at 0.5 and 0.25 mV/us, taken to zero rate with a lag that grows as
 the square root of the rate (the ``lag`` runs above fit it: at tt, 1 to 0.5
-mV/us moved the rising threshold by 2.55 mV and 0.5 to 0.25 mV/us by 1.76 mV,
+mV/us moved the rising threshold by 2.60 mV and 0.5 to 0.25 mV/us by 1.79 mV,
 a ratio of 0.69 against 0.71). The bench prints the larger of the two gaps
-as ``model.error_mv``. ``signoff sim signoff/ascul.toml model --corner
-CORNER`` on 2026-12-25, bias, pre-regulator and divider extracted:
+as ``model.error_mv``. From the model row of ``signoff run
+signoff/ascul.toml`` of 2026-12-25, bias, pre-regulator and divider
+extracted:
 
 ======== ============= ============= ============= ============= ========== ==========
 Corner   Model rise    Part rise     Model fall    Part fall     Rise gap   Fall gap
 ======== ============= ============= ============= ============= ========== ==========
-tt       3.00241 V     2.99999 V     2.69247 V     2.69512 V     +2.43 mV   -2.64 mV
-ss_cold  3.06246 V     3.05965 V     2.74109 V     2.74268 V     +2.80 mV   -1.59 mV
-ff_hot   3.00648 V     3.00246 V     2.71447 V     2.71497 V     +4.03 mV   -0.50 mV
-sf       2.84939 V     2.84709 V     2.55777 V     2.56092 V     +2.30 mV   -3.15 mV
-fs       3.15665 V     3.15344 V     2.82953 V     2.83103 V     +3.21 mV   -1.49 mV
+tt       3.00262 V     3.00014 V     2.69274 V     2.69537 V     +2.48 mV   -2.63 mV
+ss_cold  3.06258 V     3.05973 V     2.74126 V     2.74290 V     +2.85 mV   -1.64 mV
+ff_hot   3.00674 V     3.00268 V     2.71476 V     2.71533 V     +4.06 mV   -0.57 mV
+sf       2.84967 V     2.84733 V     2.55810 V     2.56126 V     +2.34 mV   -3.16 mV
+fs       3.15666 V     3.15351 V     2.82966 V     2.83126 V     +3.15 mV   -1.59 mV
 ======== ============= ============= ============= ============= ========== ==========
 
 The loop turns on the rising edge with HYST at 0.92 to 1.22 V and TRIP at
@@ -364,8 +379,8 @@ mobility in ngspice. The bench alters ``mulu0`` on every instance instead.
 Mismatch is 30 fixed-seed samples of both blocks, taken at 3 sigma.
 
 ``make budget`` on 2026-12-25 at tt, bias, pre-regulator and divider
-extracted, gives VTRIP 1082.3 mV times 2.7806 = 3.0094 V and this table (mV
-at VBAT):
+extracted, before the two-cell devices joined the divider, gives VTRIP
+1082.3 mV times 2.7806 = 3.0094 V and this table (mV at VBAT):
 
 ============== ======================== ============== ============== ======== ========
 Source         Move                     ratio x dVTRIP VTRIP x dratio High     Low
@@ -388,10 +403,11 @@ because every divider unit is the same res_xhigh_po. The worst-case sum is
 3.300 V). Without mismatch the worst case is 2.726 to 3.338 V.
 
 Against it, rise_untrimmed measured 2.853 V (sf) to 3.159 V (fs) on the five
-corners and rise_untrimmed_mismatch 2.884 to 3.142 V on 30 samples at tt, in
-the run named in the README. The sf and fs corners differ from tt only in
+corners and rise_untrimmed_mismatch 2.881 to 3.180 V on 30 samples at tt, in
+the run named in the README (the budget itself is from the run named above,
+before the two-cell devices joined the divider). The sf and fs corners differ from tt only in
 the two Vt values, and the budget's Vt moves rebuild them as 2.854 and
-3.165 V. The predicted mismatch sigma is 67.8 mV against 63.5 mV measured.
+3.165 V. The predicted mismatch sigma is 67.8 mV against 67.9 mV measured.
 The corners land inside the budget because no kit corner moves the bias
 resistor and the mobility with the NMOS Vt. The worst-case sum reaches past
 the 2.57 to 3.45 V that the production trim accepts, so a part at that
@@ -433,8 +449,8 @@ copied beside it.
 The trip chain then sits at its switching point, found by a DC sweep of
 that source (1081.4 mV against 1082.3 mV on the slow transient). The output
 noise at HYST is integrated from 1 Hz to 1 GHz and divided by the gain from
-TRIP to HYST (203.5, 3 dB at 27.7 kHz). ``make budget`` on 2026-12-25 at tt
-gives 131.8 uV rms at TRIP from the trip chain and 20.1 uV rms from the
+TRIP to HYST (203.5, 3 dB at 27.7 kHz). ``make budget`` on 2026-12-25 at tt,
+before the two-cell devices joined the divider, gives 131.8 uV rms at TRIP from the trip chain and 20.1 uV rms from the
 divider, together 133.3 uV rms, or 0.37 mV rms at VBAT. By block, the bias
 gives 114 uV, the trip stage 49 uV and the resistors 49 uV. This is an
 estimate from small-signal noise, not a measured jitter. Most of it is
@@ -444,7 +460,7 @@ a negative thermal noise in its itemised list, while the totals stayed
 positive.
 
 At the temperature corners (``signoff sim signoff/budget/ascul_budget.toml
-noise --corner ss_cold,ff_hot``, 2026-12-25) the estimate is 98.3 uV rms at
+noise --corner ss_cold,ff_hot``, 2026-12-25, before the two-cell devices) the estimate is 98.3 uV rms at
 TRIP and 0.27 mV rms at VBAT at ss_cold (gain 282, 3 dB at 20.6 kHz), and
 192.3 uV rms and 0.53 mV rms at ff_hot (gain 141, 3 dB at 45.3 kHz). The
 res_xhigh_po body again gave about 0.5% of its 4kTR at both.
@@ -454,31 +470,54 @@ Corner crossings
 
 The five signed-off corners pair slow devices with cold and high resistors
 and fast devices with hot and low resistors. ``make crossings`` runs trim,
-trimrange, function, ramp and search at the four combinations they leave out,
-with the rows of signoff/ascul.toml, on the same netlist as the signed-off
-run. The trim bench reads its trimmed part at -40, 27 and 85 C at each of
-them. Every one of the 44 rows of the first four benches was met in the run
-of 2026-12-25 (7 min 13 s, results in build/crossings/summary.txt, before the
-search bench existed), and no run was refused as a false solution:
+trimrange, function, ramp and search, and the two-cell trim_2cell,
+function_2cell, ramp_2cell and search_2cell, at the four combinations they
+leave out, with the rows of signoff/ascul.toml, on the same netlist as the
+signed-off run. The trim benches read their trimmed part at -40, 27 and 85 C
+at each of them. In the run of 2026-12-25 (about 24 min beside other jobs,
+results in build/crossings/summary.txt) every one-cell row was met and no run
+was refused as a false solution:
 
 ============== ================= ================= ============== ======== ===============
 Corner         Trimmed rise      Hysteresis        Range down/up  Margin   Ramp release
                (-40/27/85 C)     (-40/27/85 C)
 ============== ================= ================= ============== ======== ===============
-ss_lowres_cold 2.946/2.999/3.058 0.294/0.294/0.288 17.88/16.71%   9.87     2.996 V
-ff_highres_hot 3.070/3.009/2.961 0.341/0.329/0.312 17.88/16.71%   16.7     3.030 V
-ss_hot         2.994/3.005/3.024 0.310/0.306/0.298 17.88/16.71%   23.4     3.082 V
-ff_cold        3.035/3.002/2.981 0.330/0.321/0.306 17.89/16.72%   6.26     3.097 V
+ss_lowres_cold 2.946/2.999/3.058 0.294/0.294/0.288 17.86/16.70%   9.86     2.999 V
+ff_highres_hot 3.070/3.009/2.961 0.341/0.329/0.312 17.87/16.70%   16.7     3.032 V
+ss_hot         2.994/3.005/3.024 0.310/0.306/0.298 17.87/16.69%   23.3     3.085 V
+ff_cold        3.035/3.002/2.981 0.330/0.321/0.306 17.87/16.71%   6.25     3.100 V
 ============== ================= ================= ============== ======== ===============
 
 The function triangle gives 2 output edges and 2 BGOK edges at each, and the
-trim steps lie at 1.09 to 1.19%. The trimmed threshold lands furthest from
+trim steps lie at 1.09 to 1.20%. The trimmed threshold lands furthest from
 3.00 V at the crossings, 3.070 V at ff with high resistors, -40 C, and 2.946 V
 at ss with low resistors, -40 C, against 2.987 to 3.030 V at the five corners,
 still 80 mV inside the row.
 The hysteresis at ff with high resistors, -40 C reads 0.341 V, 9 mV under the
 row's 0.35 V.
 The search's own run at the crossings is in Trim search below.
+
+The two-cell part gives two edges on all three triangles at every crossing.
+At three of them it trims to 5.896 to 6.116 V (trim_2cell) and 5.926 to
+6.147 V (search_2cell), with 0.567 to 0.625 V of hysteresis and the 100 us
+ramp releasing at 6.120 V or more:
+
+============== ================= ================= ============ ===============
+Corner         Trimmed rise      Hysteresis        Search code  Ramp release
+               (-40/27/85 C)     (-40/27/85 C)
+============== ================= ================= ============ ===============
+ss_lowres_cold no reading in reach                 fail         no code
+ff_highres_hot 6.116/5.992/5.896 0.625/0.601/0.570 29           6.120 V
+ss_hot         5.992/6.012/6.049 0.594/0.586/0.571 7            6.233 V
+ff_cold        6.074/6.006/5.962 0.615/0.596/0.567 23           6.272 V
+============== ================= ================= ============ ===============
+
+At ss with low resistors, -40 C, the part reads 6.626 V at code 16, 9.8% above
+the typical 6.03 V and beyond the two-cell reach of +9.2% (one-cell code 8
+there). The production trim refuses the reading, the search ends in fail as
+it must, and the trimmed rows print their failing stand-ins. This is the
+reach that the two-cell range gives up to keep every device on 5 V (Two-cell
+range below), a figure and not a fault.
 
 Drawn core
 ----------
@@ -493,16 +532,21 @@ length as l, so the schematics size the units by body as well. One unit of
 each was drawn and extracted before the arrays.
 
 The divider is one array of equal units (1.41 um wide, 17 um of body, on
-URPM), 41 columns by 5 rows. The three inner rows hold the 112 live units and
-five filler dummies, and a ring of dummies surrounds them. Every dummy has
-both ends on VSS. The units of each section go in pairs that mirror each other
-through the centre of the array, and the pairs of each section are spread
-evenly along the rows, so the sections interdigitate and share a centroid.
+URPM), 45 columns by 5 live rows inside a ring of dummies. Rows 0, 2 and 4
+hold the string's 112 live units and 23 filler dummies over the substrate.
+Rows 1 and 3 hold the 90 units of R_PRE, each row over an n-well stripe on
+TOP with its own tie, and their dummies have both ends on TOP, so that each
+dummy is shorted on all three pins. Every other dummy has both ends on VSS.
+The units of each section go in pairs that mirror each other through the
+centre of the array, and the pairs of each section are spread evenly along
+its rows, so the sections interdigitate and share a centroid.
 ``tests/test_layout.py`` checks that every section's centroid lies within
-half a unit pitch of the array's. The half unit of the hysteresis section is
-a pair of units in parallel. The trim switches sit in one well on VBAT above
-the array, the hysteresis switch and the tap capacitor beside the array's
-TRIP and hysteresis trunks.
+half a unit pitch of the array's, R_PRE and the head section included, and
+that the well rows hold R_PRE only. First-metal tracks over the bodies are
+numbered per row at a 0.7 um pitch. The half unit of the hysteresis section is
+a pair of units in parallel. The trim switches sit in one well on TOP above
+the array, and the hysteresis switch, the range switch and the tap capacitor
+beside the array's trunks.
 
 The bias's 1:4 NMOS pair is drawn as dummy A A B A A dummy, with its sources
 to one side and its drains to the other. The PMOS mirror is dummy XMP1 XMP2
@@ -521,46 +565,50 @@ Cell          Area         Wiring         Block row
 ============= ============ ============== ==========================
 ascul_bias    2766 um2     42.7 fF        I_B 0.161 to 0.363 uA
 ascul_prereg  4048 um2     230.8 fF       VREG 2.014 to 2.415 V
-ascul_divider 17935 um2    599.8 fF       ratio 2.7799 to 2.7802
+ascul_divider 24674 um2    1515.8 fF      ratio 2.7801 to 2.7805
 ============= ============ ============== ==========================
 
 The tap ratio at code 16 is 89/32 = 2.78125 by design, and extraction keeps
-the ratio of equal units. The planted layout fault
+the ratio of equal units. With TOP inside and RANGE on VBAT the same row
+reads SENSE / TRIP at 5.5884 to 5.5894 (divider_ratio_2cell, 179/32 =
+5.5938). The divider grew from 17935 um2 to 24674 um2 with R_PRE, and its
+wiring capacitance from 599.8 fF to 1515.8 fF. The planted layout fault
 (``tests/faults/divider_unit_off.patch``) moves one divider unit's wiring by
 one place in the drawing script, and lvs reports the unmatched nets.
 
-Magic's divider has 205 res_xhigh_po devices, each a slow nonlinear body in
-ngspice. ``scripts/reduce_divider.py`` leaves out the 93 dummies, whose both
-ends are on VSS, and merges each chain of units in series into one device.
+Magic's divider has 329 res_xhigh_po devices, each a slow nonlinear body in
+ngspice. ``scripts/reduce_divider.py`` leaves out the 127 dummies, which are
+shorted on all three pins, and merges each chain of units in series with the
+same body into one device.
 The merged body is the sum of the units' bodies plus, for each joint, the body
 that matches the pair of heads the merge removes (0.033 um at 1.41 um). The
 capacitance of a chain's inner node is shared between the chain's two ends by
-its position along the chain. 109 of the 112 live units merge into 7 devices,
-10 are left, and the wiring capacitance goes from 599.8 fF to 576.6 fF,
-because what lay between two nodes of one chain ends up on a single node. The signed-off benches take the
-reduced netlist (the divider's ``extracted`` key in signoff/ascul.toml).
+its position along the chain. 199 of the 202 live units merge into 10
+devices, 13 are left, and the wiring capacitance goes from 1516 fF to
+1428 fF, because what lay between two nodes of one chain ends up on a single
+node (``make layout``, 2026-12-25). The signed-off benches take the reduced
+netlist (the divider's ``extracted`` key in signoff/ascul.toml).
 
-Magic's whole netlist is about ten times slower. In ``make compare-reduced``
-of 2026-12-25 (three runs at a time on 8 cores), the quasi-static threshold
-took 69 s at tt against 6 s reduced, the hysteresis bench (codes 0, 16 and
-31) 165 s against 16 s, and the 100 us ramp with its trim search 77 s against
-8 s. With the whole netlist the signed-off pass, 4 min 36 s reduced, would run
-for about 40 minutes. The same run compares the two netlists at tt and
-ss_cold. Every threshold agrees within 0.2 mV, the trim code found on the
-ramp is the same (16 at tt, 15 at ss_cold), and the ramp's release moves by
--0.013 us at tt and -0.020 us at ss_cold, inside the 1 mV and 0.1 us that we
-hold the reduction to:
+Magic's whole netlist is about eight times slower. In ``make compare-reduced``
+of 2026-12-25 (three runs at a time on 8 cores, beside other jobs), the
+quasi-static threshold, the hysteresis bench (codes 0, 16 and 31) and the
+100 us ramp with its trim search took about 5 min at tt and ss_cold on the
+whole netlist against 38 s reduced. The same run compares the two netlists.
+Every threshold agrees within 0.3 mV, the trim code found on the ramp is the
+same (16 at tt, 15 at ss_cold), and the ramp's release moves by -0.008 us at
+tt and -0.013 us at ss_cold, inside the 1 mV and 0.1 us that we hold the
+reduction to:
 
 ============================ ============= =============
 Reading                      tt            ss_cold
 ============================ ============= =============
-rise, code 0                 +0.10 mV      +0.10 mV
-fall, code 0                 +0.10 mV      +0.20 mV
-rise, code 16                +0.00 mV      +0.00 mV
-fall, code 16                +0.10 mV      +0.10 mV
-rise, code 31                -0.10 mV      -0.10 mV
-fall, code 31                +0.10 mV      +0.00 mV
-ramp release                 -0.0125 us    -0.0200 us
+rise, code 0                 -0.10 mV      -0.10 mV
+fall, code 0                 +0.00 mV      +0.10 mV
+rise, code 16                -0.20 mV      -0.10 mV
+fall, code 16                +0.00 mV      +0.00 mV
+rise, code 31                -0.30 mV      -0.30 mV
+fall, code 31                +0.00 mV      -0.10 mV
+ramp release                 -0.0081 us    -0.0128 us
 ============================ ============= =============
 
 Trim search
@@ -574,7 +622,7 @@ thresholds at each code are the divider equation's, scaled from the part's
 untrimmed threshold V16. model/search.py writes the per-code ratios, the
 tester's levels and the expected outcome of every case into the run folder,
 and the testbench reads them, so both sides compare the same doubles and a
-tie is decided alike. The 1812 cases are the sweep of V16 over 2.55 to 3.45 V
+tie is decided alike. The 1812 one-cell cases are the sweep of V16 over 2.55 to 3.45 V
 in 1 mV steps, up and then down without a reset between searches, and ten
 special cases:
 
@@ -597,9 +645,13 @@ OUT rising 30 us late          correct code, since the settling count is 40 us
 
 Every search must also take exactly 300 or 360 busy cycles. The reset test
 counts every output bit that is X or Z on every rising clock edge from the
-first assertion of rst_n. The run of ``make logic`` of 2026-12-25 gives 0
-failures and 0 unknown bits in 15 s. With the planted fault (no reset before a
-comparison) it gives 3400 failures, 1589 of them wrong codes, such as code 31
+first assertion of rst_n. The bench then runs the two-cell plan as a second
+table (Two-cell range below), and its figures count both. The logic_bench row
+of ``signoff run signoff/ascul.toml`` of 2026-12-25 gives 0 failures and 0
+unknown bits in 1812 one-cell and 2153 two-cell cases, in about 50 s. With the
+planted fault (no reset before a comparison) it gives 7289 failures, 3400 of
+them in the one-cell plan. In the one-cell plan alone, before the two-cell
+table, 1589 of those were wrong codes, such as code 31
 in place of 30 for V16 = 2.582 V. Scratch copies of the RTL that accepted
 start while busy, reset synchronously, never ended the end check, or left out
 the code-31 check each failed the bench too, and so did an OUT 36 us late.
@@ -619,7 +671,7 @@ Corner   Search code   Trim function  search.rise_v at -40, 27, 85 C
 ======== ============= ============== ====================================
 tt       16            16             3.017, 3.006, 3.005 V
 ss_cold  15            15             3.030, 3.010, 3.000 V
-ff_hot   16            16             2.987, 2.993, 3.008 V
+ff_hot   16            16             2.987, 2.993, 3.009 V
 sf       21            21             3.026, 3.012, 3.007 V
 fs       12            12             3.025, 3.017, 3.018 V
 ======== ============= ============== ====================================
@@ -629,8 +681,8 @@ five corners (2026-12-25), the same as rise_trimmed's because the code is the
 same. At the four corner crossings (``signoff sim`` of
 signoff/crossings/ascul_crossings.toml, 2026-12-25) the search finds codes 8,
 23, 12 and 20 and the thresholds of the crossing table above, 2.946 to
-3.070 V. On 30 mismatch samples at tt the codes spread from 12 to 20 and the
-trimmed threshold lies at 2.985 to 3.041 V at -40 and 85 C (own row
+3.070 V. On 30 mismatch samples at tt the codes spread from 11 to 20 and the
+trimmed threshold lies at 2.978 to 3.038 V at -40 and 85 C (own row
 search_rise_trimmed_mismatch). The production trim function was not run on
 those samples.
 
@@ -641,6 +693,188 @@ for each corner with RC from the kit's max and min rules and a 5% derate.
 The worst setup path at both corners is the 10 ns bound on uvlo_out into the
 first synchroniser flop. Hold at the fast corner has 0.20 ns, after a hold
 margin of 0.1 ns in the flow's repair, which runs without the derate.
+
+Two-cell range
+--------------
+
+ascul_uvlo2 serves a pack of two cells in series with the same core. Every
+device still runs from VBAT, which is now the tap between the cells, and the
+pack top enters on SENSE into the divider only. The divider gained three
+things for it, and the one-cell top straps each of them away:
+
+- R_PRE, 90 units from SENSE to the string's top node TOP, over n-well
+  stripes on TOP. ascul_uvlo joins SENSE and TOP to VBAT, so R_PRE is shorted.
+- A range section of two units at the bottom of the hysteresis section, with
+  an NMOS (W=10 L=0.5) that RANGE turns on. ascul_uvlo ties RANGE to VSS and
+  ascul_uvlo2 to VBAT. Without it the two-cell hysteresis would be about
+  13% of the threshold, 0.8 V.
+- A head section of 8 of the 41 units above TRIP, between TOP and the trim
+  sections. The trim PMOS keep their n-well on TOP.
+
+The rising threshold at code c is VTRIP (90 + 73 + c) / 32 and the falling one
+VTRIP (90 + 73 + c + 4.5) / 36.5. One code is one unit, 33.7 mV at 6.0 V
+(0.56%), half the one-cell step, and the reach is half as wide. A part whose
+code-16 reading lies between 5.536 and 6.589 V can be trimmed to 6.00 V
+(``model.trim.reading_band(2)``), which is -8.2% to +9.2% of the 6.03 V that a
+typical part reads at code 16.
+
+We chose 90 units because the reach must sit on the untrimmed spread, which is
+the one-cell spread. The two-cell readings at code 16 lie 5.1% below and above
+tt at sf and fs (5.740 and 6.356 V against 6.048 V, trim_2cell at 27 C), and
+the mismatch sigma at tt is 2.25%. 89 units would give -7.8% to +9.9%, and 91 units would put
+SENSE - TOP over 5 V at 9 V.
+
+Head section
+  Without it the trim switches' sources sit on TOP. At code 31 TOP is
+  0.536 of SENSE, above half of it, so a TRIM pin held at the tap leaves an
+  off switch some VSG. With the cells 0.4 V apart (SENSE 8.4 V, tap 4.0 V)
+  XMT0 saw 0.59 V and leaked 55 nA at ff, 85 C, against a limit of 1 nA.
+  Eight units between TOP and the switches take 0.35 V of that at 8.4 V, and
+  the well on TOP adds body effect, so the largest off-switch current is now
+  12 pA. The threshold equation does not change, because the head's units
+  are still above TRIP. In the one-cell part the switches' sources sit 8
+  units below VBAT, which costs some gate drive. trim_range_down,
+  trim_range_up and both step rows stay met (README, Results).
+
+Benches
+  The two-cell benches are the one-cell ones with ``--cells 2``. They sweep
+  the pack on SENSE through 10 ohm, with the tap at half of SENSE (plus an
+  offset where the cells are unequal) driven through 10 ohm from a
+  B-source. Levels, ramp rates, windows and time steps are the one-cell ones
+  times two, so the trip node sees the same ramps and lags. The window proof
+  stays 50 mV of SENSE. OUT swings to the tap, so an edge is where OUT passes
+  half of VBAT, not half of SENSE. The function triangle runs from 0 to
+  8.4 V in 500 us and back, once with the cells equal and once with each cell
+  0.4 V above the other.
+
+False solutions
+  The check of every saved node uses the higher of VBAT and SENSE as its
+  ceiling, and counts the current of both sources in its 1 mA bound. With the
+  tap alone as the ceiling the unbalanced triangle at code 31 is refused, as
+  TOP reaches 4.56 V with the tap at 3.97 V. The benches
+  save SENSE and TOP. ``tests/test_window.py`` checks a recorded two-cell run
+  that must pass, the same run judged against the tap alone, which must fail,
+  and the run with OUT planted 0.5 V above SENSE, which must fail
+  (``scripts/record_solution_cases.py --two-cell`` records both from a
+  function_2cell run folder).
+
+Device voltages
+  ``make stress`` runs ``benches/stress.py`` at ff_hot and ss_cold. It takes
+  every MOSFET and resistor from the netlist it simulates and checks every
+  terminal pair over the settled part of each hold, with SENSE at 9 V and the
+  tap stepped from 4.5 V to 0 V and back, at codes 0 and 31. It also sweeps
+  SENSE from 0 to 8.4 V and back with the tap 0.2 V above and below half of SENSE, checking every junction,
+  and holds SENSE at 8.4 V and 9 V at code 31 to read every off trim switch.
+  From ``make stress`` of 2026-12-25 on the extracted divider:
+
+  ================================== ================== ==================
+  Figure                             ff_hot             ss_cold
+  ================================== ================== ==================
+  highest terminal pair, at most 5 V 4.917 V            4.952 V
+  most forward divider junction      0.016 V            0.010 V
+  TOP well to the substrate          never forward      never forward
+  largest off-switch current         12 pA              under 1 fA
+  SENSE and tap current, 8.4 V       2.14 and 2.88 uA   1.58 and 1.38 uA
+  ================================== ================== ==================
+
+  The highest pair at ff_hot is TOP to the substrate under the head section
+  at 9 V and code 31, and at ss_cold it is SENSE to TOP across R_PRE at code 0
+  with OUT low. The divider's junctions are forward-biased by 16 mV at most,
+  and only at the start of the sweep, where the tap is clamped at 0.2 V with SENSE at
+  0 V. The n-well on TOP never forward-biases to the substrate.
+
+  The start-up and the trip stage run from VBAT and VREG as in the one-cell
+  part, and a few inner nodes of their off PMOS stacks are lifted above their
+  VBAT well by gate coupling while the part powers up: 0.52 V at ff_hot for
+  34 us (the start-up's pull-up chain, 0.9 nA at most) and 0.70 V at ss_cold
+  for 320 us (the trip stage's hold, 11 pA at most). The bench reports them
+  apart as core_forward_max_v. These are edges of the power-up and not of the
+  two-cell connection. We did not run the same check on the one-cell top.
+
+  A hand run at ss_cold on the schematic (not kept) held SENSE at 9 V and the
+  tap at 3.0 V, an upper cell of 6 V that a Li-ion pack cannot have. TRIP then
+  sits at 1.6 V before the bias has started, and the part did not release in
+  3 ms. With the upper cell at 4.2 V and the tap rising from 0 to 3 V in 1 ms
+  it released as usual, and the triangles with the cells 0.4 V apart release
+  on every corner and mismatch sample (below).
+
+Share of parts in reach
+  rise_untrimmed_2cell_mismatch holds all 30 samples at tt inside the reach.
+  At the other corners ``make share-2cell`` counts the samples inside it:
+
+  ========= ================= ====================
+  Corner    Samples, V        Inside the reach
+  ========= ================= ====================
+  tt        5.802 to 6.398    30 of 30 (the row)
+  ss_cold   5.960 to 6.478    30 of 30
+  ff_hot    5.774 to 6.440    30 of 30
+  sf        5.497 to 6.087    28 of 30
+  fs        6.108 to 6.709    29 of 30
+  ========= ================= ====================
+
+  ``make share-2cell`` of 2026-12-25 on the extracted core (tt from the row
+  in the whole signoff run). The two misses at sf read under 5.536 V and the
+  one at fs over 6.589 V. They are the parts that the production trim refuses
+  and the search fails. The sigma of the code-16 reading is 136 mV at tt,
+  2.25% of the threshold, close to the one-cell 2.26%.
+
+Model
+  The model bench with ``--cells 2`` takes the divider's curve as TRIP over
+  SENSE, with TOP inside and the trim pins and RANGE at half of SENSE, and
+  the trip stage's curve at VBAT equal to half of the threshold. From the
+  model_agreement_2cell row of ``signoff run signoff/ascul.toml`` of
+  2026-12-25:
+
+  ======== ============= ============= ============= ============= ========== ==========
+  Corner   Model rise    Part rise     Model fall    Part fall     Rise gap   Fall gap
+  ======== ============= ============= ============= ============= ========== ==========
+  tt       6.03523 V     6.03338 V     5.45428 V     5.46088 V     +1.85 mV   -6.61 mV
+  ss_cold  6.15737 V     6.15586 V     5.55422 V     5.55860 V     +1.51 mV   -4.38 mV
+  ff_hot   6.04016 V     6.03724 V     5.49642 V     5.49837 V     +2.92 mV   -1.94 mV
+  sf       5.72738 V     5.72540 V     5.18149 V     5.18835 V     +1.99 mV   -6.85 mV
+  fs       6.34440 V     6.34168 V     5.73177 V     5.73666 V     +2.72 mV   -4.90 mV
+  ======== ============= ============= ============= ============= ========== ==========
+
+  The part's thresholds are read at 1 and 0.5 mV/us of SENSE and taken to
+  zero rate. At tt, halving the rate moves the rising threshold by 4.3 mV of
+  SENSE (0.07%), against 1.8 mV of VBAT (0.06%) in one-cell use, and the
+  reading at 1 mV/us lies 14 mV (0.24%) above the zero-rate value. The fall
+  gap is about twice the one-cell one in volts, as the ratio is.
+
+Codes of the trim function and the search
+  The production trim function reads the part at 1 mV/us, 14 mV high, which
+  is close to half of a 33.7 mV step, while the search compares the part at
+  rest. So at ss_cold, ff_hot and sf the search lands one code above the
+  trim function (13 against 12, 16 against 15, 25 against 24), and at tt and
+  fs both give 15 and 6. Both codes meet rise_trimmed_2cell and
+  search_rise_trimmed_2cell, from 5.971 to 6.066 V at every corner and
+  temperature.
+
+Mismatch
+  The two-cell part's yes-or-no decisions run on 30 mismatch samples at tt,
+  ss_cold and ff_hot at -40 and 85 C outside CI (``make mismatch-2cell``,
+  signoff/mismatch_2cell/ascul_mismatch_2cell.toml). On the triangles OUT
+  switches exactly twice on every one of the 180 runs of each of the three (the cells equal,
+  and each 0.4 V above the other), with the rising threshold on the triangle
+  spread from 5.836 to 6.551 V of SENSE over the samples. The trim search
+  on 30 samples at tt finds codes 5 to 23 and trims every sample to 5.986 to
+  6.085 V at -40 and 85 C (own row search_rise_trimmed_2cell_mismatch of
+  that configuration), 2026-12-25 on the extracted core. These rows are
+  outside CI because their runs take about 10 minutes on 8 cores.
+
+Trim search
+  The search runs the two-cell part with the same RTL and counts. The tester
+  levels are 6.017 V (compare), 5.983 V (check) and 5.2 V (reset). The reset
+  swing is 0.82 V, 8.2 us at 0.1 V/us, inside the 20-cycle reset at 1 MHz. For
+  a part inside the search's reach (code-16 reading 5.521 to 6.607 V) the
+  falling threshold at code 31 is at least 5.368 V, so the reset forces OUT
+  low. The logic bench runs the two-cell plan as a second table in the same
+  run: 2153 cases at the two-cell levels, besides the 1812 one-cell cases.
+  Its late-OUT case rises 27 us late, not 30 us, because the tester's slew to
+  the compare level takes 3 us longer than in one-cell use and the settling
+  count is the same. One case of its own, V16 = 5.30 V, has its code-31
+  falling threshold (5.153 V) under the reset level and must fail at its
+  first reset.
 
 Failures and fixes
 ------------------
@@ -886,3 +1120,51 @@ make failed on a fresh clone
   stepping gives up and a res_xhigh_po expression overflows). It takes
   operating points on purpose, so make runs it on the schematic, as its
   figures above were made.
+
+RANGE and range were one net
+  The range section's top node was first called range, beside the port
+  RANGE. SPICE and netgen ignore case, so the two were one net, the range
+  NMOS was diode-connected on VBAT, and the first two-cell run drew 1.1 mA
+  from the tap through the bottom of the string. The node is now range_top,
+  and a comment in the divider says why.
+
+Off trim switches leaked from TOP
+  With the trim sections right under TOP, an off switch of the two-cell part
+  saw 0.59 V of VSG at code 31 with the cells 0.4 V apart and leaked 55 nA at
+  ff, 85 C (the stress bench on the schematic). Eight of the 41 units above
+  TRIP now sit between TOP and the trim sections, and the largest off-switch
+  current is 12 pA.
+
+BGOK chattered on a new mismatch draw
+  The two-cell devices change the order of the mismatch draws, so every
+  sample is a new part. In the first whole run after the change, one of the
+  180 function samples (ss_cold, -40 C) released in dropout at VBAT =
+  2.141 V and BGOK toggled twice in 1 us: its rise pulled VREG down by about
+  15 mV, below the supply check's 8 mV of hysteresis. Shortening the chain by
+  ten devices in a scratch copy moved the nominal part's release to the same
+  VBAT and showed the same chatter. Three chain devices that are bypassed
+  while the supply is low now give the check 27 to 68 mV of hysteresis, and
+  the scratch part and all 180 samples give two BGOK edges. A first try with
+  an extra mirror unit on SA slowed SA and let OUT pass on the dip of the
+  gating bench at sf, so the extra devices sit on the chain side.
+
+Two-cell late OUT
+  The logic bench's late-OUT case failed at 30 us in the two-cell plan. The
+  tester needs 8.2 us to slew to the compare level instead of 5.2 us, so an
+  OUT 30 us late lands just after the sample. The two-cell case rises 27 us
+  late, which leaves the one-cell margin.
+
+Reset-fail count depended on the case before
+  A two-cell case whose part must fail at its first reset took 20 cycles
+  after a case that had left OUT high and 80 otherwise. The testbench now
+  inserts every part at the reset level with OUT low, as a tester does.
+
+signoff extract runs lvs only
+  ``signoff extract`` checks lvs but not drc, and on a failed match it
+  deletes the last extraction. Layout changes are checked with ``signoff run
+  signoff/ascul_core.toml --only drc,lvs``.
+
+Tracks over the unit bodies
+  Numbering the first-metal tracks across the whole array would need 11
+  tracks and a dummy track in every row, more than a 17 um body holds. Tracks
+  are numbered per row, at a 0.7 um pitch, and no row needs more than 10.

@@ -29,8 +29,8 @@ Plan review
      - Trim sections at the top of the string, next to VBAT, switched by
        PMOS with n-wells at VBAT. The NMOS stays only as the hysteresis
        switch at the bottom.
-     - trimrange and hysteresis_trimmed at every corner: range 17.88 to
-       17.90% down and 16.69 to 16.73% up, steps 1.09 to 1.20%, hysteresis
+     - trimrange and hysteresis_trimmed at every corner: range 17.86 to
+       17.89% down and 16.68 to 16.72% up, steps 1.08 to 1.20%, hysteresis
        0.296 to 0.330 V. VSG - \|Vt\| of the switches at VBAT = 2.05 V, ss, -40 C is
        0.47 to 0.91 V at their real source voltages (design notes).
    * - R2
@@ -41,7 +41,7 @@ Plan review
        dropout there.
      - bias bench at ss_cold: VREG 2.041 V at VBAT = 2.05 V, -40 C.
        trimrange measures code 0 as a crossing at every corner: 2.343 V at sf,
-       2.517 V at ss_cold, range down 17.88% or more.
+       2.517 V at ss_cold, range down 17.86% or more.
    * - R3
      - A loop closed inside the pre-regulator leaves no net to break once
        the cell is extracted, and a bias current from a device probe works
@@ -51,7 +51,7 @@ Plan review
        (ascul_uvlo over ascul_core). The loop bench breaks that join with a
        Tian probe. The bias current comes from the voltage across the bias
        resistor.
-     - loop at every corner: 71.9 to 73.6 degrees. ramp_bias_start 0.173 to
+     - loop at every corner: 71.8 to 73.5 degrees. ramp_bias_start 0.173 to
        0.327 uA. Both on the extracted bias and pre-regulator.
    * - R4
      - Two NMOS diodes with both bodies at VSS put VREG near 2.7 V, in
@@ -60,7 +60,7 @@ Plan review
      - The upper diode is a PMOS with its n-well on its own source. Each
        core branch needs only the larger of its two VGS plus VDSAT sums.
      - bias bench: VREG 2.04 to 2.29 V at 3.6 V over corners, and the core
-       keeps 0.73 V of VDS at VBAT = 2.05 V, ss, -40 C. psrr 29.9 to 31.0 dB.
+       keeps 0.73 V of VDS at VBAT = 2.05 V, ss, -40 C. psrr 29.97 to 31.0 dB.
    * - R5
      - The output is held only while the bias is off and the latch has no
        reset, so at ff, 85 C the latch can pass a high near 2.1 V.
@@ -68,8 +68,8 @@ Plan review
      - A bias-good detector holds OUT low and resets the latch until I_B is
        up, releasing below VBAT = 2.0 V. The start-up leg never holds the
        output.
-     - ramp_held_low 3.064 to 3.095 V and function 2 edges at every corner.
-       The release bench puts the detector's release at 1.247 to 2.054 V
+     - ramp_held_low 3.067 to 3.097 V and function 2 edges at every corner.
+       The release bench puts the detector's release at 1.246 to 2.050 V
        (R11).
        The function triangle with 10 ms edges (scratch run, ss_cold and
        ff_hot) gives 2 edges. With 1 us edges the output rises only at
@@ -118,7 +118,7 @@ Second reading of the plan
        the hysteresis switch selects the rising threshold.
      - Own row gating_fast_edge (gating bench, trimmed part, 1 us edges to
        2.85 V from 0 V and after a 5 us dip to 1 V) at every corner: the
-       output stays below 1.0 mV, and below 0.81 mV on 30 samples at
+       output stays below 1.0 mV, and below 0.85 mV on 30 samples at
        ff_hot.
 
 Review after the first build
@@ -165,8 +165,8 @@ another run is named.
        bench fails, naming a false solution and printing no figure, when a
        saved node leaves -0.3 V to VBAT + 0.3 V or VBAT draws over 1 mA once
        settled.
-     - ``make crossings`` of 2026-12-25, trimrange at ff_highres_hot: 17.88%
-       down, 16.71% up, steps 1.10 to 1.18%, no run refused. pytest runs the
+     - ``make crossings`` of 2026-12-25, trimrange at ff_highres_hot: 17.87%
+       down, 16.70% up, steps 1.09 to 1.19%, no run refused. pytest runs the
        check on a recorded clean waveform, which passes, and on one with a
        load planted on VBAT, which fails. The extracted divider brought more
        false solutions on mismatch samples until ``trtol=1`` was added
@@ -192,12 +192,12 @@ another run is named.
        The I_B copy is W=4 L=8, four times the core unit's area, and the
        reference is twelve W=0.5 L=20 PMOS. No resistor is left, so no
        temperature coefficient needs a hand count.
-     - Settled I_B over the release current, 30 samples: lowest 4.49 at
-       ss_cold, -40 C (mean 6.59, sigma 0.94), table in the design notes.
-       gating_fast_edge_mismatch at ff_hot, 30 samples: at most 0.81 mV.
+     - Settled I_B over the release current, 30 samples: lowest 4.44 at
+       ss_cold, -40 C (mean 6.43, sigma 0.86), table in the design notes.
+       gating_fast_edge_mismatch at ff_hot, 30 samples: at most 0.85 mV.
        The release bench (five corners, 2026-12-25) puts the release at
-       1.247 V (ff_hot) to 2.054 V
-       (ss_cold), 54 mV above the plan's 2.0 V at ss_cold, which still lets
+       1.246 V (ff_hot) to 2.050 V
+       (ss_cold), 50 mV above the plan's 2.0 V at ss_cold, which still lets
        code 0 through at that corner (design notes).
    * - R12
      - A windowed reading could take a crossing from before its slow segment
@@ -230,8 +230,8 @@ another run is named.
      - Compare at the corner's own temperature, with VTRIP from a slow
        transient from uic under the false-solution check.
      - model_agreement, ``model`` bench at the corner's own temperature with
-       the divider extracted: the largest gap is 4.03 mV at ff_hot and 2.64
-       to 3.21 mV at the other corners. The trip stage's curve is a slow
+       the divider extracted: the largest gap is 4.06 mV at ff_hot and 2.63
+       to 3.16 mV at the other corners. The trip stage's curve is a slow
        transient from uic under the false-solution check.
    * - R15
      - The drawn divider threatened CI time, and a fault that breaks the
@@ -279,7 +279,7 @@ signoff/ascul.toml`` of 2026-12-25 unless another run is named.
        less half a step (2.983 V), and fails only if OUT is high there. A
        result of 0 is checked at code 0 and the compare level, and fails if
        OUT is low.
-     - logic_bench, 1812 cases in Icarus: 0 failures. V16 = 2.553 V gives
+     - logic_bench, 1812 one-cell cases in Icarus: 0 failures. V16 = 2.553 V gives
        code 31 and done, 2.552 V gives fail; 3.678 V gives code 0 and done,
        3.679 V gives fail, and the sweep from 2.55 to 3.45 V passes through
        the code-31 end in both directions. search_rise_trimmed at sf, where
@@ -302,3 +302,53 @@ signoff/ascul.toml`` of 2026-12-25 unless another run is named.
        corner: each search ends done 300.5 us after start, with the code of
        the production trim function, and the trimmed threshold lies at 2.987
        to 3.030 V.
+
+Review of the two-cell range
+----------------------------
+
+The two-cell range was added to the plan with the trim search, and was read
+against the specification, the circuits and the datasheet, by hand and
+without simulation. Two findings on the two-cell part held and changed the
+plan. "Now" figures are from ``signoff run signoff/ascul.toml`` of 2026-12-25
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run, and what it shows now
+   * - R18
+     - The two-cell reach was stated as moves of the threshold (-9.0% at
+       code 0, +8.4% at code 31), not of the part. In terms of the part's
+       untrimmed error it is -7.8% to +9.9% with 89 units of R_PRE, so at sf
+       (-4.9%) the margin is 1.37 sigma of mismatch and about 8.5% of parts
+       cannot be trimmed.
+     - low
+     - R_PRE has 90 units, which centres the reach (-8.2% to +9.2%).
+       SENSE - TOP then reaches 4.97 V at 9 V and code 0, so every R_PRE unit
+       sits over the n-well on TOP. The datasheet states the reach in terms
+       of the part and the share of 30 samples that the trim reaches at each
+       corner.
+     - rise_untrimmed_2cell_mismatch at tt: 30 samples from 5.802 to 6.398 V,
+       all inside the reach of 5.536 to 6.589 V. ``make share-2cell``: 30,
+       30, 28 and 29 of 30 samples inside at ss_cold, ff_hot, sf and fs. The
+       stress bench (``make stress``) finds 4.952 V across R_PRE at ss_cold,
+       SENSE 9 V and code 0, under the 5.0 V rating.
+   * - R19
+     - The false-solution check rejected every two-cell run. It bounded each
+       saved node by the highest VBAT of the last 20 us plus 0.3 V, but in
+       ascul_uvlo2 VBAT is the tap. At the 6.00 V crossing SENSE is 3.0 V
+       above it, and TOP rises above the tap on the unbalanced triangle.
+     - medium
+     - Benches of the two-cell top save SENSE and TOP, and the check's
+       ceiling is the higher of VBAT and SENSE, with SENSE's current counted
+       in the 1 mA bound.
+     - Every _2cell row gives a figure at every corner with no refused run.
+       tests/test_window.py: the recorded two-cell triangle at code 31, where
+       TOP rises 0.59 V above the tap, passes the check and fails it against
+       the tap alone; the same run with OUT planted 0.5 V above SENSE fails;
+       0.6 mA from each of VBAT and SENSE fails the 1 mA bound.

@@ -14,10 +14,11 @@ module tb_ascul_trim_search;
     localparam real STEP_NS       = 20.0;
     localparam real RISE_DELAY_NS = 100.0;
     localparam real FALL_DELAY_NS = 1000.0;
-    // VBAT reaches the compare level 5.2 us after the request and the
-    // synchroniser adds two cycles, so a 30 us rise still lands inside the
-    // 40-cycle settling count.
-    localparam real LATE_RISE_NS  = 30000.0;
+    // VBAT reaches the compare level 5.2 us after the request on one cell and
+    // 8.2 us on two, and the synchroniser adds two cycles, so rises of 30 and
+    // 27 us still land inside the 40-cycle settling count.
+    localparam real LATE_RISE_ONE_CELL_NS = 30000.0;
+    localparam real LATE_RISE_TWO_CELL_NS = 27000.0;
     localparam real SLOW_SLEW     = 0.01;
 
     localparam int START_PULSE_EVERY = 7;
@@ -56,6 +57,7 @@ module tb_ascul_trim_search;
     real   rise_ratio [0:31];
     real   fall_ratio [0:31];
     real   level_v    [0:2];
+    int    cells      = 0;
     string case_kind  [$];
     real   case_v16   [$];
     int    case_code  [$];
@@ -79,6 +81,7 @@ module tb_ascul_trim_search;
         string kind;
         int    ratio_rows = 0;
         int    level_rows = 0;
+        int    cells_rows = 0;
 
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "cannot open table %s", path);
@@ -96,11 +99,16 @@ module tb_ascul_trim_search;
                 if (items != 2 || index < 0 || index > 2) $fatal(1, "bad level row in %s", path);
                 level_v[index] = first;
                 level_rows++;
+            end else if (word == "cells") begin
+                items = $fscanf(fd, "%d", cells);
+                if (items != 1 || (cells != 1 && cells != 2)) $fatal(1, "bad cells row in %s", path);
+                cells_rows++;
             end else if (word == "case") begin
                 items = $fscanf(fd, "%s %f %d %d", kind, first, code, fail_flag);
                 if (items != 4) $fatal(1, "bad case row in %s", path);
                 if (kind != "sweep" && kind != "reach" && kind != "busy_start" &&
-                    kind != "reset_midway" && kind != "late_out" && kind != "slow_slew")
+                    kind != "reset_midway" && kind != "late_out" && kind != "slow_slew" &&
+                    kind != "reset_high")
                     $fatal(1, "unknown case kind %s in %s", kind, path);
                 case_kind.push_back(kind);
                 case_v16.push_back(first);
@@ -111,8 +119,9 @@ module tb_ascul_trim_search;
             end
         end
         $fclose(fd);
-        if (ratio_rows != 32 || level_rows != 3)
-            $fatal(1, "%s holds %0d ratio and %0d level rows", path, ratio_rows, level_rows);
+        if (ratio_rows != 32 || level_rows != 3 || cells_rows != 1)
+            $fatal(1, "%s holds %0d ratio, %0d level and %0d cells rows", path, ratio_rows, level_rows,
+                   cells_rows);
     endtask
 
     // Behavioural UVLO
@@ -200,7 +209,10 @@ module tb_ascul_trim_search;
                      index, case_kind[index], case_v16[index], check, wanted, got);
     endtask
 
-    function automatic int planned_cycles(input int code, input int fail_flag);
+    // A part whose OUT stays high at the reset level keeps code 16 on its first
+    // comparison and gives up at the end of the reset after it.
+    function automatic int planned_cycles(input string kind, input int code, input int fail_flag);
+        if (kind == "reset_high") return COMPARISON_CYCLES + RESET_CYCLES;
         if (fail_flag != 0 || code == 0 || code == 31) return 6 * COMPARISON_CYCLES;
         return 5 * COMPARISON_CYCLES;
     endfunction
@@ -232,6 +244,14 @@ module tb_ascul_trim_search;
         start = 1'b0;
     endtask
 
+    // A part inserted at the reset level powers up with OUT low.
+    task automatic insert_part();
+        wait (vbat == level_v[0]);
+        tripped = 1'b0;
+        #(FALL_DELAY_NS);
+        repeat (3) @(negedge clk);
+    endtask
+
     task automatic abort_midway(input int index);
         int cycles;
         bit hung;
@@ -260,9 +280,12 @@ module tb_ascul_trim_search;
         v16 = case_v16[index];
         set_thresholds();
         slew          = (kind == "slow_slew") ? SLOW_SLEW : tester_slew;
-        rise_delay_ns = (kind == "late_out") ? LATE_RISE_NS : RISE_DELAY_NS;
+        if (kind != "late_out")  rise_delay_ns = RISE_DELAY_NS;
+        else if (cells == 1)     rise_delay_ns = LATE_RISE_ONE_CELL_NS;
+        else                     rise_delay_ns = LATE_RISE_TWO_CELL_NS;
 
         if (kind == "reset_midway") abort_midway(index);
+        if (kind == "reset_high")   insert_part();
 
         search(kind == "busy_start", 0, cycles, hung);
 
@@ -278,8 +301,8 @@ module tb_ascul_trim_search;
                        $sformatf("%0d %b %b", trim, done, fail));
             if (cycles > PLANNED_CYCLES)
                 report(index, "busy cycles", $sformatf("at most %0d", PLANNED_CYCLES), $sformatf("%0d", cycles));
-            else if (kind != "slow_slew" && cycles != planned_cycles(code, fail_flag))
-                report(index, "busy cycles", $sformatf("%0d", planned_cycles(code, fail_flag)),
+            else if (kind != "slow_slew" && cycles != planned_cycles(kind, code, fail_flag))
+                report(index, "busy cycles", $sformatf("%0d", planned_cycles(kind, code, fail_flag)),
                        $sformatf("%0d", cycles));
         end
         cases++;

@@ -316,7 +316,8 @@ def reduce(netlist):
             weights[net] = ((nets[0], 1 - reached / total), (nets[-1], reached / total))
 
         # The substrate term of the model follows the voltage at r1, so r1 goes
-        # to the end nearer the substrate, as the schematic has it.
+        # to the end farther along the units from the body's net, as the
+        # schematic has it.
         substrate = units[0].substrate
         if substrate not in distances:
             distances[substrate] = substrate_distance(netlist, substrate)

@@ -13,7 +13,7 @@ spec.loader.exec_module(layout)
 
 def placement():
     groups = layout.divider_groups()
-    rows, columns, grid = layout.divider_placement([group[3] for group in groups])
+    rows, columns, grid = layout.divider_placement(groups)
     return groups, rows, columns, grid
 
 
@@ -34,6 +34,23 @@ def test_section_centroid_within_half_a_pitch(section):
     # pitches are one unit along each axis of the grid
     assert abs(row - (rows - 1) / 2) < 0.5
     assert abs(column - (columns - 1) / 2) < 0.5
+
+
+def test_well_rows_hold_their_section_alone():
+    groups, rows, columns, grid = placement()
+    for name, (_, own) in layout.WELL_SECTIONS.items():
+        for (r, c), k in grid.items():
+            if k is not None:
+                assert (groups[k][0] == name) == (r in own), (r, c)
+
+
+def test_tracks_fit_half_a_body():
+    # the dummy track and one per group in each half, with the two halves a pitch apart
+    groups, rows, columns, grid = placement()
+    _, body = layout.DIVIDER_UNIT
+    first, pitch = layout.DIVIDER_TRACKS
+    for r, present in enumerate(layout.row_groups(grid, rows)):
+        assert 2 * (first + pitch * len(present)) + pitch <= body, r
 
 
 def test_chains_visit_every_unit():

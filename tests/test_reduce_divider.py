@@ -75,6 +75,32 @@ def test_branch_and_dummies():
     assert not inner & {net for words in devices.values() for net in words[1:4]}
 
 
+def test_chains_split_where_the_body_changes(tmp_path):
+    path = tmp_path / "well.spice"
+    path.write_text("\n".join([
+        ".subckt well SENSE TOP VSS",
+        "X0 SENSE a TOP sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        "X1 a TOP TOP sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        "X2 TOP b VSS sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        "X3 b c VSS sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        "X4 c d TOP sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        "X5 d VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        "X6 TOP TOP TOP sky130_fd_pr__res_xhigh_po_1p41 l=17",
+        ".ends well",
+        "",
+    ]))
+    devices, _, summary = reduced(path)
+    assert summary["dummies"] == 1
+    assert summary["chains"] == 2
+    pre = next(words for words in devices.values() if "SENSE" in words[1:3])
+    string = next(words for words in devices.values() if set(words[1:3]) == {"TOP", "c"})
+    assert pre[1:4] == ["SENSE", "TOP", "TOP"]
+    assert string[1:4] == ["TOP", "c", "VSS"]
+    assert length(pre) == length(string) == pytest.approx(34.033, abs=1e-3)
+    assert devices["X4"][1:4] == ["c", "d", "TOP"]
+    assert devices["X5"][1:4] == ["d", "VSS", "VSS"]
+
+
 def test_inner_capacitance_moved_to_ends():
     _, capacitors, summary = reduced(CASES / "reduce_chain.spice")
     assert capacitors[("A", "VSS")] == pytest.approx(14.4e-15)
@@ -108,15 +134,16 @@ def extracted():
 
 def test_magic_divider_reduces_to_schematic_sections():
     devices, _, summary = reduced(extracted())
-    assert summary["units"] == 112
-    assert summary["dummies"] == 93
+    assert summary["units"] == 202
+    assert summary["dummies"] == 127
     resistors = {}
     for words in devices.values():
         if "res_xhigh_po" in words[4]:
             resistors.setdefault(tuple(words[1:4]), []).append(length(words))
     wanted = schematic_resistors()
 
-    # the one-unit section and the paralleled pair are kept as Magic drew them
+    # the one-unit section and the paralleled pair are kept as Magic drew
+    # them, and R_PRE's body is TOP
     for ends, lengths in wanted.items():
         if ends not in resistors:
             ends = (ends[1], ends[0], ends[2])

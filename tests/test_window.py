@@ -113,6 +113,58 @@ def test_recorded_supply_draw_fires():
         check_solution(*recorded("supply_draw"))
 
 
+# two-cell part: the triangle at code 31 with the tap 0.2 V below half of
+# SENSE, where TOP rises more than 0.3 V above the tap, and the same run with
+# OUT planted 0.5 V above SENSE (scripts/record_solution_cases.py --two-cell). The
+# memory is the triangle bench's.
+VECTORS_2CELL = VECTORS + ["sense", "sense_supply", "top"]
+TRIANGLE_MEMORY_S = 120e-6
+
+
+def recorded_2cell(name):
+    waves = measure.read_wrdata(CASES / f"solution_{name}.txt", VECTORS_2CELL)
+    nodes = {node: waves[node] for node in NODES + ["top"]}
+    return waves, (waves["time"], waves["vbat"], nodes, waves["supply"])
+
+
+def test_recorded_2cell_run_passes():
+    waves, arguments = recorded_2cell("2cell_clean")
+    assert np.max(waves["top"] - waves["vbat"]) > 0.3
+    check_solution(*arguments, sense=waves["sense"], sense_current=waves["sense_supply"],
+                   memory_s=TRIANGLE_MEMORY_S)
+
+
+def test_recorded_2cell_run_fails_against_the_tap_alone():
+    _, arguments = recorded_2cell("2cell_clean")
+    with pytest.raises(FalseSolution, match="top = .* is above the rails"):
+        check_solution(*arguments, memory_s=TRIANGLE_MEMORY_S)
+
+
+def test_recorded_2cell_node_above_sense_fires():
+    waves, arguments = recorded_2cell("2cell_above_sense")
+    with pytest.raises(FalseSolution, match="out = .* is above the rails"):
+        check_solution(*arguments, sense=waves["sense"], sense_current=waves["sense_supply"],
+                       memory_s=TRIANGLE_MEMORY_S)
+
+
+def test_sense_current_counts():
+    time = np.linspace(0, 100e-6, 1001)
+    vbat = np.minimum(time / 20e-6, 1.0) * 3.0
+    sense = 2 * vbat
+    tap_current = np.full_like(time, 0.6e-3)
+    sense_current = np.full_like(time, -0.6e-3)
+    check_solution(time, vbat, {"top": vbat}, tap_current)
+    with pytest.raises(FalseSolution, match="VBAT and SENSE draw 1.2 mA"):
+        check_solution(time, vbat, {"top": vbat}, tap_current, sense=sense, sense_current=sense_current)
+
+
+def test_sense_needs_its_current():
+    time = np.linspace(0, 100e-6, 11)
+    vbat = np.full_like(time, 3.0)
+    with pytest.raises(ValueError, match="SENSE"):
+        check_solution(time, vbat, {"top": vbat}, np.zeros_like(time), sense=2 * vbat)
+
+
 def synthetic():
     time = np.linspace(0, 100e-6, 1001)
     vbat = np.minimum(time / 20e-6, 1.0) * 3.0

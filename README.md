@@ -4,7 +4,10 @@ ASCUL is a trimmed, bandgap-free under-voltage lockout for the single Li-ion
 cell of a low-power radio SoC, built from the 5 V devices of the SKY130 PDK and
 powered from the cell alone. Its output closes the radio's power switch once
 VBAT rises past 3.00 V and opens it again about 300 mV lower. The whole IP draws
-3.37 uA at 3.6 V and tt (quiescent, in the run of the Results section).
+3.36 uA at 3.6 V and tt (quiescent, in the run of the Results section). A
+second top level, ascul_uvlo2, serves a pack of two cells in series with the
+same core: it runs from the tap between the cells and senses the pack top,
+with a threshold of 6.00 V.
 
 It ports the inverter-trip-point UVLO of Hoque and Ang ("A CMOS Under-voltage
 Lockout Circuit", sections II and III) to SKY130. A divided VBAT drives a
@@ -18,8 +21,8 @@ pins and reads OUT back, so the trimmed threshold rests on the part itself.
 
 The datasheet (doc/datasheet.rst) gives the specification table with the
 source of every figure, the trim procedure, the production trim by search, the
-error budget, the noise estimate, the curves and the changes from the published
-design.
+two-cell part, the error budget, the noise estimate, the curves and the changes
+from the published design.
 
 ```
 VBAT ─┬────────────┬──────────────────┬──────────────────────┬───────────────┐
@@ -28,8 +31,12 @@ VBAT ─┬────────────┬──────────
                1:4 pair               pass PMOS, two      switch at            held low until the
                res_high_po            MOS diodes, EA─PG   TRIP = VGS(I_B)      bias-good detector releases
                                                           ▲          │ HYST
- VBAT ──► [divider 2.4 Mohm, res_xhigh_po] ──── TRIP ─────┘          ▼
-           TRIM[4:0] ─► PMOS trim switches     NMOS hysteresis switch
+ SENSE ─► [R_PRE 90 units] ─ TOP ─► [string 2.4 Mohm] ─ TRIP ┘     ▼
+           over an n-well on TOP     TRIM[4:0] ─► PMOS trim switches, NMOS hysteresis switch,
+                                     RANGE ─► NMOS range switch (2 of the 6.5 hysteresis units)
+
+ ascul_uvlo  (one cell):  SENSE = TOP = VBAT, RANGE = VSS
+ ascul_uvlo2 (two cells): VBAT = tap between the cells, SENSE = pack top, TOP inside, RANGE = VBAT
 ```
 
 ## Ports
@@ -41,17 +48,26 @@ VBAT ─┬────────────┬──────────
 | OUT | output | VSS or VBAT | high when VBAT is good, drives a 2 pF load-switch gate |
 | TRIM4 to TRIM0 | input | VSS or VBAT, static | threshold code, 16 is the untrimmed mid code, a higher code gives a higher threshold |
 
+ascul_uvlo2 has the same TRIM pins, and these:
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VBAT | supply | 0 to 4.5 V | tap between the two cells, the only supply |
+| SENSE | input | 0 to 8.4 V, 9 V at most | pack top, drives the divider only |
+| VSS | ground | 0 V | pack bottom |
+| OUT | output | VSS or VBAT | high when the pack is good |
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | logic/ | the trim search RTL (ascul_trim_search.sv), its self-checking Icarus testbench, and the stock OpenROAD flow's config, constraints and script (flow.py) |
-| circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG) and ascul_uvlo |
+| circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG), ascul_uvlo and ascul_uvlo2 (two cells) |
 | layout/ | ascul_layout.py, which draws ascul_bias, ascul_prereg and ascul_divider with klayout.db into build/gds/ |
-| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py) |
-| model/ | the threshold model (threshold.py), the divider equation, the error budget's sums, the production trim function, and the trim search's levels and expected outcome (search.py) |
-| scripts/ | the divider reduction, the full-against-reduced comparison and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py, plot_flow.py) |
-| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget and the datasheet's curves |
+| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the two-cell triangles (triangle.py) and device voltages (stress.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py); the command benches take `--cells 2` for the two-cell part |
+| model/ | the threshold model (threshold.py), the divider equation for both ranges, the error budget's sums, the production trim function, and the trim search's levels and expected outcome (search.py) |
+| scripts/ | the divider reduction, the full-against-reduced comparison, the recorders of the false-solution test cases, the two-cell share of parts in reach (share_2cell.py) and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py, plot_flow.py) |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget, the datasheet's curves, the two-cell mismatch runs and the two-cell device voltages |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, design notes, the design review table and the plots |
 
@@ -62,7 +78,10 @@ VBAT ─┬────────────┬──────────
     make logic            # the trim search's Icarus testbench alone
     make flow             # the trim search through the stock OpenROAD flow, then the routed block's view in doc/
     make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
-    make crossings        # outside CI: trim, trimrange, function, ramp and search at the four corner combinations left out
+    make crossings        # outside CI: trim, trimrange, function, ramp, search and their two-cell benches at the four corner combinations left out
+    make mismatch-2cell   # outside CI: the two-cell triangles and trim search on 30 mismatch samples at both temperature ends
+    make share-2cell      # outside CI: the share of 30 samples inside the two-cell trim reach at ss_cold, ff_hot, sf and fs
+    make stress           # outside CI: device voltages of the two-cell part at 9 V, junctions with the cells 0.4 V apart, off-switch leakage
     make compare-reduced  # outside CI: Magic's whole divider against the reduced one at tt and ss_cold
     make budget           # outside CI: the threshold error budget and the noise estimate at tt
     make datasheet-curves # outside CI: the rate and Iq sweeps, then the datasheet's plots from the last signoff run
@@ -78,6 +97,7 @@ The production trim takes the rising threshold measured quasi-statically at
 code 16 and 27 C, with the start of its slow window, and returns the code:
 
     python3 -m model.trim 3.12 --window-start 2.97     # prints 13
+    python3 -m model.trim 6.10 --window-start 5.83 --cells 2     # prints 13
 
 ## Results
 
@@ -90,44 +110,56 @@ ff_hot, sf and fs. The trim search logic runs as RTL in Icarus, alone and
 co-simulated with that netlist through ngspice's d_cosim. The run ended
 SIGNOFF PASS, and all three planted faults (tests/faults/: two in the
 circuit, one in the logic) were caught, as was the layout fault of
-signoff/ascul_core.toml.
+signoff/ascul_core.toml. The rows with the suffix _2cell are our own, for
+ascul_uvlo2, with SENSE swept and the tap at half of it.
 
 | Row | Limit | tt | All five corners |
 |---|---|---|---|
 | function_typical, function | 2 edges | 2 | 2 |
 | rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.017, 3.006, 3.005 V | 2.987 to 3.030 V |
 | rise_untrimmed | 2.55 to 3.45 V | 3.006 V | 2.853 to 3.159 V |
-| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.884 to 3.142 V | |
+| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.881 to 3.180 V | |
 | hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.320, 0.314, 0.303 V | 0.296 to 0.330 V |
-| trim_range_down | at least 16% | 17.89% | 17.88 to 17.90% |
-| trim_range_up | at least 16% | 16.71% | 16.69 to 16.73% |
-| trim_step_max | at most 1.5% | 1.18% | 1.16 to 1.20% |
-| trim_step_min | at least 0.5% | 1.10% | 1.09 to 1.10% |
-| ramp_held_low | at least 2.80 V | 3.064 V | 3.064 to 3.095 V |
+| trim_range_down | at least 16% | 17.87% | 17.86 to 17.89% |
+| trim_range_up | at least 16% | 16.70% | 16.68 to 16.72% |
+| trim_step_max | at most 1.5% | 1.19% | 1.17 to 1.20% |
+| trim_step_min | at least 0.5% | 1.09% | 1.08 to 1.10% |
+| ramp_held_low | at least 2.80 V | 3.067 V | 3.067 to 3.097 V |
 | ramp_high_by_3v3 | at least 3.0 V | 3.300 V | 3.300 V |
 | ramp_bias_start | at least 0.05 uA | 0.246 uA | 0.173 to 0.327 uA |
-| fall_delay | at most 20 us | 0.78 us | 0.61 to 0.99 us |
-| quiescent | at most 8 uA | 3.37 uA | |
-| prereg_stability | at least 45 deg | 72.8 deg | 71.9 to 73.6 deg |
-| model_agreement | at most 20 mV | 2.64 mV | 2.64 to 4.03 mV |
+| fall_delay | at most 20 us | 0.88 us | 0.69 to 1.07 us |
+| quiescent | at most 8 uA | 3.36 uA | |
+| prereg_stability | at least 45 deg | 72.6 deg | 71.8 to 73.5 deg |
+| model_agreement | at most 20 mV | 2.63 mV | 2.63 to 4.06 mV |
 | ripple_immunity (stretch) | 0 edges | 0 | 0 |
-| prereg_rejection (stretch) | at least 26 dB | 30.4 dB | 29.9 to 31.0 dB |
-| gating_fast_edge (own row) | at most 0.3 V | 0.9 mV | 0.8 to 1.0 mV |
-| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 0.7 to 0.8 mV |
+| prereg_rejection (stretch) | at least 26 dB | 30.5 dB | 29.97 to 31.0 dB |
+| gating_fast_edge (own row) | at most 0.3 V | 0.86 mV | 0.75 to 0.99 mV |
+| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 0.69 to 0.85 mV |
 | function_mismatch (own row), 30 samples at -40 and 85 C | 2 edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
 | hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
 | search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.017, 3.006, 3.005 V | 2.987 to 3.030 V |
-| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.985 to 3.041 V | |
-| logic_bench, 1812 cases in Icarus | 0 failures | 0 | |
+| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.978 to 3.038 V | |
+| logic_bench, 1812 one-cell and 2153 two-cell cases in Icarus | 0 failures | 0 | |
 | logic_reset | 0 unknown outputs | 0 | |
 | flow_setup_slow, flow_hold_slow, 5% derate | at least 0 ns | 9.394, 0.582 ns | |
 | flow_setup_fast, flow_hold_fast, 5% derate | at least 0 ns | 9.812, 0.204 ns | |
 | flow_route | 0 violations | 0 | |
+| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.037, 6.012, 6.008 V | 5.971 to 6.037 V |
+| hysteresis_trimmed_2cell at -40, 27, 85 C | 0.50 to 0.70 V | 0.605, 0.591, 0.570 V | 0.553 to 0.609 V |
+| function_2cell, function_tap_high_2cell, function_tap_low_2cell | 2 edges | 2 | 2 |
+| fall_delay_2cell, 6.4 to 5.0 V in 1 us | at most 20 us | 2.12 us | 1.66 to 2.55 us |
+| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.200 V | 6.181 to 6.243 V |
+| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.037, 6.012, 6.008 V | 6.001 to 6.066 V |
+| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.802 to 6.398 V | |
+| model_agreement_2cell | at most 20 mV | 6.61 mV | 2.92 to 6.85 mV |
 
 The ss_cold corner runs at -40 C and ff_hot at 85 C. The trimmed rows take
 the code found at 27 C and are read again at both temperature ends. The
 logic's rows stand at one corner, because an Icarus run and the flow's own
-Liberty corners do not depend on the analog corner. The routed trim search is
+Liberty corners do not depend on the analog corner. The two-cell untrimmed
+threshold lies inside the two-cell trim reach on every sample at tt, and on
+30, 30, 28 and 29 of 30 samples at ss_cold, ff_hot, sf and fs (`make
+share-2cell`, 2026-12-25). The routed trim search is
 214 cells of sky130_fd_sc_hd on a 4832 um2 die, at 50 MHz. Thresholds
 are read quasi-statically, 0.5 mV/us through a window that must prove itself,
 as the design notes describe.
@@ -146,7 +178,7 @@ lvs match in each drawn cell, and holds each block alone to a row of its own.
 |---|---|---|---|
 | ascul_bias | 2766 um2 | 42.7 fF | I_B 0.161 to 0.363 uA (0.13 to 0.42) |
 | ascul_prereg | 4048 um2 | 230.8 fF | VREG 2.014 to 2.415 V (1.8 to 2.5) |
-| ascul_divider | 17935 um2 | 599.8 fF | VBAT/TRIP at code 16, 2.7799 to 2.7802 (2.766 to 2.796) |
+| ascul_divider | 24674 um2 | 1515.8 fF | VBAT/TRIP at code 16, 2.7801 to 2.7805 (2.766 to 2.796); SENSE/TRIP of the two-cell strap, 5.5884 to 5.5894 (5.578 to 5.609) |
 
 ![ascul_bias](doc/layout_ascul_bias.png) ![ascul_prereg](doc/layout_ascul_prereg.png)
 
