@@ -322,7 +322,7 @@ def read_raw(path, wanted):
 
 
 def check_solution(wave, devices, name):
-    """Raise FalseSolution for a node far outside the rails or a source over its limit; note brief dips."""
+    """Raise FalseSolution for a node far outside the rails or a source over its limit; note short dips."""
     time = wave["time"]
     ceiling = np.maximum.accumulate(np.maximum(wave["vbat"], wave["sense"]))
     strict = set(MAIN_NETS) | {net for device in devices if device.kind == "resistor"
@@ -342,12 +342,12 @@ def check_solution(wave, devices, name):
             dips.append((float(excess[index]), duration, where))
     for excess, duration, where in sorted(dips, reverse=True)[:2]:
         print(f"note: {name}: {where}, {duration * 1e9:.0f} ns beyond {FAR_V:g} V")
-    for source in ("i(vtap)", "i(vsense)"):
-        heavy = np.abs(wave[source]) > SOURCE_LIMIT_A
-        if np.any(heavy):
-            index = int(np.flatnonzero(heavy)[0])
-            raise FalseSolution(f"false solution: {source} = {wave[source][index] * 1e3:.4g} mA at "
-                                f"{time[index] * 1e6:.2f} us, over {SOURCE_LIMIT_A * 1e3:g} mA")
+    drawn = np.abs(wave["i(vtap)"]) + np.abs(wave["i(vsense)"])
+    heavy = drawn > SOURCE_LIMIT_A
+    if np.any(heavy):
+        index = int(np.flatnonzero(heavy)[0])
+        raise FalseSolution(f"false solution: the tap and SENSE draw {drawn[index] * 1e3:.4g} mA at "
+                            f"{time[index] * 1e6:.2f} us, over {SOURCE_LIMIT_A * 1e3:g} mA")
 
 
 def simulate(name, title, profile, code, devices, extra=(), step=HOLD_STEP_S):

@@ -241,12 +241,11 @@ another run is named.
        whole netlist outside CI. The layout fault is a connection slip, and
        a test of the layout script checks each section's centroid.
      - In the fresh-clone CI pass of 2026-12-25 the whole ``signoff run`` of
-       ascul.toml, with the trim search's bench, co-simulation and flow, took
-       705 s on 8 cores (spec 677 s, faults 28 s), and of ascul_core.toml
-       about 15 s, with the layout fault caught by lvs. The whole pass took
-       12 min 8 s.
-       ``make compare-reduced``: every threshold within 0.2 mV and the ramp's
-       release within 0.02 us at tt and ss_cold. ``tests/test_layout.py``
+       ascul.toml, with the trim search and the two-cell rows, took 925 s on
+       8 cores (spec 895 s, faults 30 s), and of ascul_core.toml about 20 s,
+       with the layout fault caught by lvs. The whole pass took 15 min 56 s.
+       ``make compare-reduced``: every threshold within 0.3 mV and the ramp's
+       release within 0.013 us at tt and ss_cold. ``tests/test_layout.py``
        puts every section's centroid within half a unit pitch of the
        array's.
 

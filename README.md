@@ -193,9 +193,10 @@ and the routed trim search's by `make flow`.
 
 `.ci/run` installs the Python packages into a virtual environment in
 build/venv, checks that the chip machine's tools are on PATH, and runs
-`make test`. One whole pass from a fresh clone with no HOME took 12 min 8 s
-on 8 cores (2026-12-25), of which the spec rows of ascul took 677 s and its
-three faults 28 s, and ended with SIGNOFF PASS for ascul and for ascul_core.
-What is not built yet, and every row not met, is listed in signoff/pending,
-which `make test` prints at the end. It lists the two-cell range, which is
-not built yet.
+`make test`. One whole pass from a fresh clone with no HOME took 15 min 56 s
+on 8 cores (2026-12-25), of which the spec rows of ascul took 895 s and its
+three faults 30 s, and ended with SIGNOFF PASS for ascul and for ascul_core,
+with every one-cell row and every _2cell row met. The two-cell benches run at
+all five corners inside the 30 minutes that CI may take. What is not built
+yet, and every row not met, would be listed in signoff/pending, which `make
+test` prints at the end. It is empty.
