@@ -98,7 +98,8 @@ XMSU24 SX VSS PU23 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.12
 * must fall 25 to 70 mV below the release level to hold again. With about
 * 8 mV only, a sample releasing in dropout at ss, -40 C chattered: BGOK's
 * rise pulled VREG down by 15 mV and brought the hold back. The extra
-* devices load SX, not SA, so a dip is still caught as fast.
+* devices load SX, not SA, because more gate on SA slows it on a dip.
+* the chain's own W=0.42 L=4 unit, and a short bypass for tens of nA
 XMSH1 CHAIN1 VSS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSH2 CHAIN2 VSS CHAIN1 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSH3 CHAINTOP VSS CHAIN2 VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

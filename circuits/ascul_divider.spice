@@ -56,8 +56,8 @@ XMT4 string_top TRIM4 section4 TOP sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.
 XMH hysteresis HYST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * range switch
-* W=10 holds its on-resistance under 5% of a unit with its gate on a tap of
-* 2.5 V at ss_cold. Off in the one-cell top, RANGE on VSS.
+* W=10 gives 225 ohm, under 1% of a unit, with its gate on a tap of 2.5 V
+* at ss, -40 C. Off in the one-cell top, RANGE on VSS.
 XMR range_top RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tap filter

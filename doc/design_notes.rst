@@ -688,7 +688,7 @@ those samples.
 
 The flow takes the RTL through the stock OpenROAD flow for sky130hd with
 CORNERS = slow fast, the slow corner at ss, 100 C, 1.60 V and the fast one at
-ff, -40 C, 1.95 V, and then times the final database in one OpenSTA session
+ff, -40 C, 1.95 V, and then times the final database in one OpenSTA run
 for each corner with RC from the kit's max and min rules and a 5% derate.
 The worst setup path at both corners is the 10 ns bound on uvlo_out into the
 first synchroniser flop. Hold at the fast corner has 0.20 ns, after a hold
@@ -1145,8 +1145,9 @@ BGOK chattered on a new mismatch draw
   VBAT and showed the same chatter. Three chain devices that are bypassed
   while the supply is low now give the check 27 to 68 mV of hysteresis, and
   the scratch part and all 180 samples give two BGOK edges. A first try with
-  an extra mirror unit on SA slowed SA and let OUT pass on the dip of the
-  gating bench at sf, so the extra devices sit on the chain side.
+  an extra mirror unit (W=0.42 L=6) on SA added gate area there, and OUT
+  passed 2.85 V on the dip of the gating bench at sf, so the extra devices
+  sit on the chain side.
 
 Two-cell late OUT
   The logic bench's late-OUT case failed at 30 us in the two-cell plan. The
