@@ -33,11 +33,12 @@ TRIP_CHAIN = """\
 XSTART VBAT 0 VREG NBIAS PBIAS EA ascul_startup
 XBIAS VREG 0 NBIAS PBIAS ascul_bias
 XPRE VBAT 0 VREG EA EA NBIAS ascul_prereg
-XTRIP VBAT VREG 0 TRIP HYST OUT NBIAS PBIAS ascul_trip
+XBGOOD VREG 0 PBIAS BG BGOK BGB ascul_bgood
+XTRIP VBAT VREG 0 TRIP HYST OUT NBIAS PBIAS BGOK BGB ascul_trip
 CLOAD OUT 0 2p"""
 TRIP_VECTORS = {"vbat": "v(vbat)", "supply": "i(vsup)", "vreg": "v(vreg)", "trip": "v(trip)",
                 "hyst": "v(hyst)", "nbias": "v(nbias)", "pbias": "v(pbias)", "out": "v(out)",
-                "bgok": "v(xtrip.bgok)"}
+                "bgok": "v(bgok)"}
 TRIP_NODES = ("vreg", "trip", "hyst", "nbias", "pbias", "out", "bgok")
 
 # divider at the mid code, hysteresis section shorted

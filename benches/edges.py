@@ -1,4 +1,4 @@
-"""Output edges of the function triangle, counted with hysteresis, and the detector's release margin."""
+"""Output edges and BGOK edges of the function triangle, counted with hysteresis."""
 
 import os
 import sys
@@ -16,16 +16,11 @@ HOLD_VREG_V = 1.0
 HOLD_LOW = 0.3
 HOLD_HIGH = 0.7
 
-# The margin is read on the rising side of the triangle at the nominal cell voltage.
+# Beside the counts, analog figures that move with mismatch: both thresholds
+# of the triangle, and BG, the detector's labelled input, at the nominal cell.
 SETTLED_V = 3.6
 
-# Release level in terms of the detector's own devices: both sinks (the
-# second one matches the first) and the pull-up on BIASLOW, a quarter of the
-# reference, divided by the decision device's gain of four.
-SINKS = 2
-PULL_UP_SHARE = 1 / 16
-
-VECTORS = ["vbat", "supply", "out", "vreg", "trip", "hyst", "bg", "bgok", "copy", "sink", "reference"]
+VECTORS = ["vbat", "supply", "out", "vreg", "trip", "hyst", "bg", "bgok"]
 NODES = ["vbat", "out", "vreg", "trip", "hyst", "bg", "bgok"]
 
 # Below about 0.9 V on the way down nothing conducts, so VREG and the trip
@@ -48,17 +43,15 @@ def main():
     powered = waves["vreg"] > HOLD_VREG_V
     share = waves["bgok"][powered] / waves["vreg"][powered]
     print(f"hold_edges = {measure.count_edges(time[powered], share, HOLD_LOW, HOLD_HIGH)}")
-
+    rise, fall = measure.thresholds(time, waves["vbat"], waves["out"])
+    print(f"rise_v = {rise if rise is not None else 0.0:.5g}")
+    print(f"fall_v = {fall if fall is not None else 0.0:.5g}")
     settled = measure.crossing(time, waves["vbat"], SETTLED_V, "rise")
     if settled is None:
-        print(f"note: VBAT never reached {SETTLED_V} V, so no release margin")
+        print(f"note: VBAT never reached {SETTLED_V} V, so no BG reading")
         return 1
-    copy = abs(measure.value_at(time, waves["copy"], settled))
-    release = (SINKS * abs(measure.value_at(time, waves["sink"], settled))
-               + PULL_UP_SHARE * abs(measure.value_at(time, waves["reference"], settled)))
-    print(f"release_margin = {copy / release:.4g}")
-    print(f"note: at VBAT = {SETTLED_V} V the I_B copy carries {copy * 1e9:.1f} nA "
-          f"against a release level of {release * 1e9:.1f} nA")
+    print(f"bg_v = {measure.value_at(time, waves['bg'], settled):.5g}")
+
     return 0
 
 

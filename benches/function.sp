@@ -15,18 +15,12 @@ CLOAD OUT 0 2p
 .control
 set num_threads=1
 
-* detector currents for the release margin
+* labelled nets of the core only, so the deck runs alike on drawn blocks
 save v(vbat) i(vsup) v(out) v(xdut.xcore.vreg) v(xdut.xcore.trip) v(xdut.xcore.hyst)
-+ v(xdut.xcore.xtrip.bg) v(xdut.xcore.xtrip.bgok)
-+ @m.xdut.xcore.xtrip.xbgood.xmcopy.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xtrip.xbgood.xmsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xtrip.xbgood.xmref12.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(xdut.xcore.bg) v(xdut.xcore.bgok)
 
 tran 0.1u 1000u 0 1u uic
 wrdata function.txt v(vbat) i(vsup) v(out) v(xdut.xcore.vreg) v(xdut.xcore.trip) v(xdut.xcore.hyst)
-+ v(xdut.xcore.xtrip.bg) v(xdut.xcore.xtrip.bgok)
-+ @m.xdut.xcore.xtrip.xbgood.xmcopy.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xtrip.xbgood.xmsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xtrip.xbgood.xmref12.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(xdut.xcore.bg) v(xdut.xcore.bgok)
 .endc
 .end

@@ -23,7 +23,7 @@ IPROBE 0 PG DC 0 AC {probe_i}
 set num_threads=1
 op
 let vreg = v(xdut.vreg)
-let bg = v(xdut.xtrip.bg)
+let bg = v(xdut.bg)
 let tap = v(xdut.trip)
 echo "note: operating point VREG $&vreg V, BG $&bg V, TRIP $&tap V"
 * res_xhigh_po can settle at a false operating point of hundreds of volts

@@ -39,7 +39,7 @@ RTAP TAP TRIP {ohms:.9g}
 XTAPC 0 TRIP 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=16 ad=2.9 as=2.9 pd=20.58 ps=20.58"""
 NODESET = ".nodeset v(vreg)=2.1 v(nbias)=1.08 v(pbias)=1.0 v(ea)=2.6"
 SWEEP_VECTORS = {"vbat": "v(vbat)", "supply": "i(vsup)", "vreg": "v(vreg)", "trip": "v(trip)",
-                 "hyst": "v(hyst)", "nbias": "v(nbias)", "pbias": "v(pbias)", "bgok": "v(xtrip.bgok)"}
+                 "hyst": "v(hyst)", "nbias": "v(nbias)", "pbias": "v(pbias)", "bgok": "v(bgok)"}
 
 
 def readings(log):
@@ -108,7 +108,7 @@ def noise(blocks, level, ohms):
         "option sparse",
         "op",
         *[f"let op_{node} = v({node})\necho \"reading {node} $&op_{node}\"" for node in ("hyst", "vreg", "nbias")],
-        "let op_bgok = v(xtrip.bgok)",
+        "let op_bgok = v(bgok)",
         "echo \"reading bgok $&op_bgok\"",
         f"ac dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
         "let gain = mag(v(hyst))",

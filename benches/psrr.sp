@@ -18,7 +18,7 @@ CLOAD OUT 0 2p
 set num_threads=1
 op
 let vreg = v(xdut.xcore.vreg)
-let bg = v(xdut.xcore.xtrip.bg)
+let bg = v(xdut.xcore.bg)
 let tap = v(xdut.xcore.trip)
 echo "note: operating point VREG $&vreg V, BG $&bg V, TRIP $&tap V"
 * res_xhigh_po can settle at a false operating point of hundreds of volts

@@ -18,37 +18,25 @@ CLOAD OUT 0 2p
 .control
 set num_threads=1
 save v(vbat) i(vsup) v(out) v(xdut.xcore.vreg) v(xdut.xcore.trip) v(xdut.xcore.hyst)
-+ v(xdut.xcore.xtrip.bg) v(xdut.xcore.xtrip.bgok) @m.xdut.xcore.xtrip.xbgood.xmcopy.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xtrip.xbgood.xmsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xtrip.xbgood.xmref12.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(xdut.xcore.bg) v(xdut.xcore.bgok)
 tran 0.5u 2.1m 0 2u uic
 
 * release
 * Before the pre-regulator starts, near VBAT = 1.2 V, BGOK can lie above a
 * VREG of a few tens of mV, so the release is the last rise and the hold the
 * first fall after the top of the ramp.
-let released = v(xdut.xcore.xtrip.bgok) - v(xdut.xcore.vreg)/2
+let released = v(xdut.xcore.bgok) - v(xdut.xcore.vreg)/2
 meas tran released_at find v(vbat) when released=0 rise=last
 meas tran held_at find v(vbat) when released=0 fall=1 td=1.1m
 meas tran highest_out max v(out)
 let highest_mv = highest_out*1000
 echo "note: highest output up to 2.4 V $&highest_mv mV"
 
-* margin at 2.4 V
-* The release level is both sinks plus a sixteenth of the reference, which
-* the pull-up on BIASLOW adds through the decision device's gain of four.
-let copy = abs(@m.xdut.xcore.xtrip.xbgood.xmcopy.msky130_fd_pr__pfet_g5v0d10v5[id])
-let sink = abs(@m.xdut.xcore.xtrip.xbgood.xmsink1.msky130_fd_pr__nfet_g5v0d10v5[id])
-let reference = abs(@m.xdut.xcore.xtrip.xbgood.xmref12.msky130_fd_pr__pfet_g5v0d10v5[id])
-let level = 2*sink + reference/16
-let ratio = copy/level
-meas tran margin_at_top find ratio at=0.999m
-
 * false solutions
 let ceiling = vecmax(v(vbat)) + 0.3
 let highest = vecmax(v(xdut.xcore.vreg))
 let lowest = vecmin(v(xdut.xcore.vreg))
-foreach node v(out) v(xdut.xcore.trip) v(xdut.xcore.hyst) v(xdut.xcore.xtrip.bg) v(xdut.xcore.xtrip.bgok)
+foreach node v(out) v(xdut.xcore.trip) v(xdut.xcore.hyst) v(xdut.xcore.bg) v(xdut.xcore.bgok)
   if vecmax($node) gt highest
     let highest = vecmax($node)
   end
@@ -64,7 +52,6 @@ if (highest gt ceiling) or (lowest lt -0.3) or (drawn_ma gt 1)
 else
   echo "release_v = $&released_at"
   echo "hold_v = $&held_at"
-  echo "release_margin = $&margin_at_top"
 end
 .endc
 .end

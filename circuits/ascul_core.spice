@@ -5,5 +5,6 @@ XSTART VBAT VSS VREG NBIAS PBIAS EA ascul_startup
 XBIAS  VREG VSS NBIAS PBIAS ascul_bias
 XPRE   VBAT VSS VREG EA PG NBIAS ascul_prereg
 XDIV   SENSE TOP VSS TRIP HYST RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ascul_divider
-XTRIP  VBAT VREG VSS TRIP HYST OUT NBIAS PBIAS ascul_trip
+XBGOOD VREG VSS PBIAS BG BGOK BGB ascul_bgood
+XTRIP  VBAT VREG VSS TRIP HYST OUT NBIAS PBIAS BGOK BGB ascul_trip
 .ends ascul_core

@@ -1,30 +1,46 @@
-* ascul_trip: inverter-pair trip stage, level shifter to VBAT, output buffer and bias-good hold
+* ascul_trip: trip stage, hysteresis switch driver, level shifter to VBAT, output buffer and VBAT-domain hold
 
-.subckt ascul_trip VBAT VREG VSS TRIP HYST OUT NBIAS PBIAS
+* BGOK and BGB come from the bias-good detector (ascul_bgood) beside it in
+* the core. HYST is the gate of the divider's hysteresis switch: it is driven
+* from after the decision, so OUT can change only once the hysteresis has
+* engaged.
+.subckt ascul_trip VBAT VREG VSS TRIP HYST OUT NBIAS PBIAS BGOK BGB
 
 * first inverter
 * The pull-up is a copy of the bias mirror and the trip NMOS is a copy of the
-* bias diode unit, so the inverter switches where TRIP = NBIAS.
-* Its output is HYST itself: X1 drives the divider's hysteresis switch directly,
-* which makes the crossing regenerative. Keep this node under 40 fF.
-XM1 HYST PBIAS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 HYST TRIP  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias diode unit, so the inverter switches where TRIP = NBIAS. Its output X1
+* moves slowly near the threshold. Keep this node under 40 fF.
+XM1 X1 PBIAS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 X1 TRIP  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second inverter, starved at I_B both ways
-* minimum-size switches keep the gate load on HYST small
+* second inverter, starved at I_B both ways: the decision
+* minimum-size switches keep the gate load on X1 small
 XM3 P2   PBIAS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 X2   HYST  P2   VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM5 X2   HYST  N2   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4 X2   X1    P2   VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5 X2   X1    N2   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM6 N2   NBIAS VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold in the VREG domain
-* Minimum size is enough against the long trip NMOS and the starved inverter.
-* These need VREG only, not I_B: HYST is forced high (rising threshold) and X2
-* low, so the level shifter is reset through its own pull-downs.
-XM7 HYST BGOK  VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM8 X2   BGB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* third inverter: the hysteresis switch's driver
+* HYST follows the decision X2 rail to rail, so the loop TRIP, X1, X2, HYST,
+* switch, TRIP is regenerative and the hysteresis step outruns a dip of
+* VBAT. It is starved at I_B both ways like the second, so it draws no
+* crowbar current while X2 moves; I_B still slews HYST's few fF in well
+* under a microsecond.
+XM30 P3   PBIAS VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM31 HYST X2    P3   VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM32 HYST X2    N3   VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM33 N3   NBIAS VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* level shifter
+* hold in the VREG domain
+* Minimum size is enough against the long trip NMOS and the starved inverters.
+* These need VREG only, not I_B: X1 and HYST are forced high (rising
+* threshold) and X2 low, so the level shifter is reset through its own
+* pull-downs.
+XM7 X1   BGOK  VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8 X2   BGB   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM34 HYST BGOK VREG VREG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* level shifter, driven from after the decision: X2 and HYST are complementary
 * the NMOS at VGS = VREG must overpower the latch PMOS at VSG = 4.5 V, so the PMOS are L=2
 XM9 LA HYST VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 LB X2   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,9 +61,6 @@ XM16 OUT DRV  VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 p
 XM17 OUT DRV  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM18 OUT HOLD VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias-good detector
-XBGOOD VREG VSS PBIAS BG BGOK BGB ascul_bgood
-
 * hold in the VBAT domain
 * HOLD is pulled up whenever BGOK is low, which includes VREG still at 0 V.
 * Once released its gate sits at VREG, and three L=20 devices in series keep
@@ -58,7 +71,8 @@ XM28 HOLD BGOK H2   VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.1
 XM29 HOLD BGOK VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
-CW1 HYST VSS 5f
+CW1 X1   VSS 5f
+CW6 HYST VSS 3f
 CW2 X2   VSS 3f
 CW3 LA   VSS 3f
 CW4 LB   VSS 3f
