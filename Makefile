@@ -3,14 +3,15 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple psrr gating release search \
-	function_2cell threshold_2cell trim_2cell ramp_2cell fall_2cell model_2cell search_2cell
+TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple psrr gating release search crossing \
+	function_2cell threshold_2cell trim_2cell ramp_2cell fall_2cell model_2cell search_2cell crossing_2cell
 CROSSINGS := ss_lowres_cold ff_highres_hot ss_hot ff_cold
-CROSSING_BENCHES := trim trimrange function ramp search trim_2cell function_2cell ramp_2cell search_2cell
+CROSSING_BENCHES := trim trimrange function ramp search crossing trim_2cell function_2cell ramp_2cell search_2cell \
+	crossing_2cell
 SHARE_CORNERS := ss_cold ff_hot sf fs
 
 .PHONY: all typical layout gds logic flow compare-reduced budget datasheet-curves test pytest signoff pending crossings \
-	share-2cell mismatch-2cell stress clean
+	share-2cell mismatch-2cell mismatch-crossing stress clean
 
 all: typical
 
@@ -105,6 +106,12 @@ share-2cell: layout
 mismatch-2cell: layout
 	signoff sim signoff/mismatch_2cell/ascul_mismatch_2cell.toml function_2cell search_2cell \
 		--out build/mismatch_2cell
+
+# Outside CI: the slow crossings with the load step and with ripple on 30
+# mismatch samples at both temperature ends
+mismatch-crossing: layout
+	signoff sim signoff/mismatch_crossing/ascul_mismatch_crossing.toml crossing -j 4 \
+		--out build/mismatch_crossing
 
 # Outside CI: device voltages of the two-cell part at 9 V, its junctions with
 # the cells 0.4 V apart and the leakage of an off trim switch

@@ -27,7 +27,4 @@ XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.1
 * pulls the error-path output down, so the pass device puts VBAT on VREG
 * and the core has headroom as soon as it is kicked
 XMKEA EA KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-CW1 KICK VSS 2f
 .ends ascul_startup

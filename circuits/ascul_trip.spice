@@ -69,12 +69,4 @@ XM26 H1   BGOK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.1
 XM27 H2   BGOK H1   VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM28 HOLD BGOK H2   VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM29 HOLD BGOK VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-CW1 X1   VSS 5f
-CW6 HYST VSS 3f
-CW2 X2   VSS 3f
-CW3 LA   VSS 3f
-CW4 LB   VSS 3f
-CW5 DRV  VSS 3f
 .ends ascul_trip

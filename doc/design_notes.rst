@@ -68,11 +68,31 @@ the plan allows.
 Trip stage
 ----------
 
-The first inverter's output (HYST) comes to about 18 fF while high and 32 fF
-near VSS, where the trip NMOS is in triode, wire load and the divider's switch
-gate included. The tap filter gives 0.26 to 0.38 us at ss, -40 C. Both were
-measured on the blocks alone with an emulated divider or trip point, the
-divider then written as 110 unit instances.
+The first inverter's output (X1) comes to about 18 fF while high and 32 fF
+near VSS, where the trip NMOS is in triode, with its wire load. The tap
+filter gives 0.26 to 0.38 us at ss, -40 C. Both were measured on the blocks
+alone with an emulated divider or trip point, the divider then written as 110
+unit instances.
+
+The second inverter makes the decision and a third, starved at I_B like the
+second, drives HYST, the gate of the divider's hysteresis switch, from it.
+HYST therefore swings rail to rail with the decision, and the level shifter
+takes X2 and HYST, so OUT cannot change before the hysteresis has engaged.
+The loop from TRIP through X1, X2 and HYST back to TRIP has the gain of three
+inverters, and a crossing is regenerative however slowly VBAT moves. While
+the detector holds, X1 and HYST are pulled to VREG and X2 to VSS, which needs
+no I_B.
+
+The ``crossing`` bench checks the decision on slow crossings at code 16. A
+coarse ramp finds the rising threshold, and VBAT then moves at 0.4 V/ms from
+100 mV below each threshold to 100 mV past it, fast in between. In one run a
+source in series with the cell drops VBAT by 50 mV while OUT is above half
+of VBAT, which is what the radio's load does through the cell's resistance.
+In four more runs 50 mV peak to peak of ripple at 100 kHz rides on VBAT, at
+phases 0, 90, 180 and 270 degrees. ``crossing_2cell`` does the same on SENSE
+with the tap at half of it, at twice the levels, rate, drop and ripple. Each
+run must give exactly two output edges, both inside the slow segments
+(load_step, crossing_ripple and their two-cell rows).
 
 Bias-good detector
 ------------------
@@ -1164,6 +1184,19 @@ signoff extract runs lvs only
   ``signoff extract`` checks lvs but not drc, and on a failed match it
   deletes the last extraction. Layout changes are checked with ``signoff run
   signoff/ascul_core.toml --only drc,lvs``.
+
+OUT oscillated on a slow crossing with a load step
+  With HYST, the first inverter's output, on the hysteresis switch's gate,
+  the second inverter flipped near HYST = 0.97 V while the switch (W=5
+  L=0.5) was still on. OUT rose before the hysteresis engaged, and TRIP
+  moved by only a few mV instead of the 120 mV step. The ``crossing`` bench
+  run on the circuit of that time, at tt, gave 78 output edges on the load
+  step run. The waveform shows OUT toggling with a period of 1.28 us (about
+  780 kHz) from 2.98 V on, with HYST parked between 0.951 and 1.018 V, TRIP
+  moving between 1.0774 and 1.0845 V and VBAT between 2.956 and 3.010 V, so
+  every drop of 50 mV took OUT back down. The switch is now driven by a
+  third inverter after the decision, and the same run gives two edges, with
+  TRIP stepping from 1.080 to 1.195 V when OUT rises.
 
 Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11

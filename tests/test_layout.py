@@ -1,12 +1,15 @@
 """Divider placement in the layout script, checked without drawing."""
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "ascul_layout.py"
-spec = importlib.util.spec_from_file_location("ascul_layout", SCRIPT)
+# the cell scripts import their shared primitives by name
+LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+sys.path.insert(0, str(LAYOUT))
+spec = importlib.util.spec_from_file_location("ascul_divider", LAYOUT / "ascul_divider.py")
 layout = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout)
 
