@@ -11,7 +11,7 @@ CROSSING_BENCHES := trim trimrange function ramp search crossing trim_2cell func
 SHARE_CORNERS := ss_cold ff_hot sf fs
 
 .PHONY: all typical layout gds logic flow compare-reduced budget datasheet-curves test pytest signoff pending crossings \
-	share-2cell mismatch-2cell mismatch-crossing stress clean
+	share-2cell mismatch-2cell mismatch-crossing stress margins clean
 
 all: typical
 
@@ -81,6 +81,12 @@ compare-reduced: layout
 budget: layout
 	signoff sim signoff/budget/ascul_budget.toml budget --corner tt --samples 0 --out build/budget/budget
 	signoff sim signoff/budget/ascul_budget.toml noise --corner tt --samples 0 --out build/budget/noise
+
+# Outside CI: the bias-good detector's margins in the whole core on 30
+# mismatch samples, from device currents that exist on the schematic only.
+margins:
+	signoff sim signoff/margins/ascul_margins.toml detector --schematic --samples 30 --corner tt,ss_cold,ff_hot \
+		--at temp=-40,85 --out build/margins
 
 # Outside CI: the datasheet's curves, from the last whole run of
 # signoff/ascul.toml and the two benches of the datasheet configuration.
