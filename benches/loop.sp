@@ -18,6 +18,10 @@ IPROBE 0 PG DC 0 AC {probe_i}
 
 * The operating point starts from the running state, not the zero-current one
 .nodeset v(xdut.vreg)=2.1 v(xdut.nbias)=1.08 v(xdut.pbias)=1.0 v(pg)=2.6 v(ea)=2.6
+* and the divider near its operating point at code 16, OUT high, because
+* Newton from 0 V overflowed a res_xhigh_po body at ss, -40 C
+.nodeset v(xdut.trip)=1.45 v(xdut.xdiv.string_top)=2.69 v(xdut.xdiv.section4)=3.29
++ v(xdut.xdiv.hysteresis)=0.25 v(xdut.hyst)=0 v(out)=3.6
 
 .control
 set num_threads=1
