@@ -14,11 +14,11 @@ Every figure below names the run that made it and says where it comes from:
 
 - model: ``model/threshold.py`` on block curves (see Threshold model below),
 - schematic: the hand-written subcircuits with estimated wire loads,
-- extracted core: the bias, the pre-regulator and the divider extracted from
-  their layout with wiring capacitance (the divider reduced to merged chains,
-  checked against Magic's whole netlist within 0.2 mV), together with the
-  start-up, the bias-good detector and the trip stage as schematic. This is
-  what ``signoff run signoff/ascul.toml`` simulates,
+- extracted core: the start-up, the bias, the pre-regulator, the divider and
+  the trip stage extracted from their layout with wiring capacitance (the
+  divider reduced to merged chains, checked against Magic's whole netlist
+  within 0.2 mV), together with the bias-good detector as schematic, which is
+  not drawn yet. This is what ``signoff run signoff/ascul.toml`` simulates,
 - RTL: the trim search logic in Icarus, around a behavioural UVLO,
 - routed block: the trim search after the stock OpenROAD flow, timed in
   OpenSTA.
@@ -43,9 +43,11 @@ ramp_bias_start in the run of the Specification section) and a pre-regulator tha
 A 2.4 Mohm res_xhigh_po divider brings VBAT down to TRIP at about 1.08 V,
 where the first inverter switches: its pull-up carries I_B and its NMOS is a
 copy of the bias's diode unit, so it switches where TRIP equals VGS of that
-unit at I_B. The inverter's output drives the NMOS that shorts the divider's
-hysteresis section, which makes the crossing regenerative, and a level shifter
-and buffer bring the decision to OUT at VBAT. The five trim sections sit at
+unit at I_B. A second inverter makes the decision, and a third drives the
+NMOS that shorts the divider's hysteresis section from it, so the switch
+moves only once the decision is made and the crossing is regenerative
+however slowly VBAT moves. A level shifter and buffer bring the decision to
+OUT at VBAT. The five trim sections sit at
 the top of the string behind PMOS switches.
 
 Until a copy of I_B beats a reference current and VREG has headroom, a
@@ -75,29 +77,31 @@ Row                                      Limit            Worst value      Where
 ======================================== ================ ================ ============================== ===============
 function_typical, output edges           exactly 2        2                tt                             extracted core
 function, output edges                   exactly 2        2                every corner                   extracted core
-rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.030 V          ss_cold -40 C, 2.987 to 3.030  extracted core
-rise_untrimmed, code 16                  2.55 to 3.45 V   3.159 V          fs, 2.853 to 3.159             extracted core
-rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.180 V          tt sample 22, 2.881 to 3.180   extracted core
-hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.330 V          sf -40 C, 0.296 to 0.330       extracted core
+rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.981 to 3.034  extracted core
+rise_untrimmed, code 16                  2.55 to 3.45 V   3.163 V          fs, 2.858 to 3.163             extracted core
+rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.127 V          tt sample 30, 2.922 to 3.127   extracted core
+hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.335 V          sf -40 C, 0.313 to 0.335       extracted core
 trim_range_down                          at least 16%     17.86%           sf, 17.86 to 17.89             extracted core
-trim_range_up                            at least 16%     16.68%           ff_hot, 16.68 to 16.72         extracted core
+trim_range_up                            at least 16%     16.68%           ff_hot, 16.68 to 16.73         extracted core
 trim_step_max                            at most 1.5%     1.20%            ff_hot, 1.17 to 1.20           extracted core
 trim_step_min                            at least 0.5%    1.08%            ff_hot, 1.08 to 1.10           extracted core
-ramp_held_low, 100 us ramp               at least 2.80 V  3.067 V          tt, 3.067 to 3.097             extracted core
+ramp_held_low, 100 us ramp               at least 2.80 V  3.042 V          fs, 3.042 to 3.101             extracted core
 ramp_high_by_3v3, 100 us ramp            at least 3.0 V   3.300 V          every corner                   extracted core
 ramp_bias_start                          at least 0.05 uA 0.173 uA         ss_cold, 0.173 to 0.327        extracted core
-fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.07 us          ss_cold, 0.69 to 1.07          extracted core
+fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.30 us          ss_cold, 0.80 to 1.30          extracted core
 quiescent at 3.6 V                       at most 8 uA     3.36 uA          tt                             extracted core
-prereg_stability, phase margin           at least 45 deg  71.8 deg         fs, 71.8 to 73.5               extracted core
-model_agreement, both edges              at most 20 mV    4.06 mV          ff_hot, 2.63 to 4.06           model against extracted core
+prereg_stability, phase margin           at least 45 deg  73.2 deg         fs, 73.2 to 74.9               extracted core
+model_agreement, both edges              at most 20 mV    5.27 mV          fs, 4.47 to 5.27               model against extracted core
 ripple_immunity (stretch)                0 extra edges    0                every corner                   extracted core
-prereg_rejection (stretch)               at least 26 dB   29.97 dB         ss_cold, 29.97 to 31.0         extracted core
-gating_fast_edge (own row)               at most 0.3 V    0.99 mV          ss_cold, 0.75 to 0.99 mV       extracted core
-gating_fast_edge_mismatch, 30 samples    at most 0.3 V    0.85 mV          ff_hot sample 24               extracted core
+prereg_rejection (stretch)               at least 26 dB   28.92 dB         ss_cold, 28.92 to 30.16        extracted core
+gating_fast_edge (own row)               at most 0.3 V    6.8 mV           ss_cold, 4.8 to 6.8 mV         extracted core
+gating_fast_edge_mismatch, 30 samples    at most 0.3 V    5.3 mV           ff_hot sample 19               extracted core
 function_mismatch (own row)              exactly 2        2                180 runs, see below            extracted core
-hold_mismatch (own row)                  exactly 2        2                180 runs, see below            extracted core
-search_rise_trimmed at -40, 27, 85 C     2.85 to 3.15 V   3.030 V          ss_cold -40 C, 2.987 to 3.030  extracted core
-search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.038 V          tt, 2.978 to 3.038             extracted core
+hold_mismatch (own row)                  exactly 2        3                9 runs at ss_cold -40 C        extracted core
+load_step (own row)                      exactly 2        2                every corner                   extracted core
+crossing_ripple (own row)                exactly 2        2                every corner, four phases      extracted core
+search_rise_trimmed at -40, 27, 85 C     2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.984 to 3.034  extracted core
+search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.041 V          tt, 2.983 to 3.041             extracted core
 logic_bench, 3965 cases                  0 failures       0                Icarus, both ranges            RTL
 logic_reset                              0 unknown bits   0                Icarus, both ranges            RTL
 flow_setup_slow, flow_hold_slow          at least 0 ns    0.582 ns         slow, setup 9.394 ns           routed block
@@ -106,8 +110,13 @@ flow_route                               0 violations     0                detai
 ======================================== ================ ================ ============================== ===============
 
 The two mismatch rows of our own run the function triangle on 30 samples at
-tt, ss_cold and ff_hot, each at -40 and 85 C. OUT and the bias-good detector
-switch exactly twice on every one of the 180 runs. The model's rows come from
+tt, ss_cold and ff_hot, each at -40 and 85 C. OUT switches exactly twice on
+every one of the 180 runs. BGOK does too on 171 of them, and on 9 samples at
+ss_cold, -40 C it is counted high once more just as VREG passes 1 V, before
+the detector has pulled it down (a float of the undriven node that leaves
+OUT low, on the pending list). The load_step and crossing_ripple rows cross
+each threshold at 0.4 V/ms, once with VBAT 50 mV lower while OUT is high and
+once with 50 mV of ripple at 100 kHz at four phases. The model's rows come from
 the ``model`` bench, which compares ``model/threshold.py`` on block curves
 with the quasi-static thresholds of the whole circuit taken to zero rate.
 The search rows take the code that the trim search logic finds at 27 C in a
@@ -128,11 +137,15 @@ Cell          Area      Wiring capacitance Own row, worst of five corners
 ascul_bias    2766 um2  42.7 fF            I_B 0.161 uA at ss_cold (0.13 to 0.42 uA)
 ascul_prereg  4048 um2  230.8 fF           VREG 2.415 V at ss_cold (1.8 to 2.5 V)
 ascul_divider 24674 um2 1515.8 fF          tap ratio 2.7801 at fs (2.766 to 2.796)
+ascul_startup 1355 um2  145.4 fF           I_B reached on a supply ramp, 0.161 uA at ss_cold (0.13 to 0.42 uA)
+ascul_trip    3003 um2  208.5 fF           switching point less NBIAS, +3.6 mV at sf (-8 to +13 mV)
 ============= ========= ================== =====================================================
 
 .. image:: layout_ascul_bias.png
 .. image:: layout_ascul_prereg.png
 .. image:: layout_ascul_divider.png
+.. image:: layout_ascul_startup.png
+.. image:: layout_ascul_trip.png
 
 Trim
 ----
@@ -313,16 +326,17 @@ it. These rows are our own, each with the suffix _2cell.
 ======================================== ================ ================ ============================== ===============
 Row                                      Limit            Worst value      Where, and the range            Source
 ======================================== ================ ================ ============================== ===============
-rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.037 V          tt -40 C, 5.971 to 6.037       extracted core
-hysteresis_trimmed_2cell, same points    0.50 to 0.70 V   0.553 V          sf 85 C, 0.553 to 0.609        extracted core
+rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.041 V          ss_cold -40 C, 5.982 to 6.041  extracted core
+hysteresis_trimmed_2cell, same points    0.50 to 0.70 V   0.630 V          sf -40 C, 0.609 to 0.630       extracted core
 function_2cell, 0 to 8.4 to 0 V          exactly 2        2                every corner                   extracted core
 function_tap_high_2cell, lower cell high exactly 2        2                every corner                   extracted core
 function_tap_low_2cell, upper cell high  exactly 2        2                every corner                   extracted core
-fall_delay_2cell, 6.4 to 5.0 V in 1 us   at most 20 us    2.55 us          ss_cold, 1.66 to 2.55          extracted core
-ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.181 V          fs, 6.181 to 6.243             extracted core
-search_rise_trimmed_2cell                5.70 to 6.30 V   6.066 V          ss_cold -40 C, 6.001 to 6.066  extracted core
-rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.398 V          tt sample 22, 5.802 to 6.398   extracted core
-model_agreement_2cell, both edges        at most 20 mV    6.85 mV          sf, 2.92 to 6.85               model against extracted core
+fall_delay_2cell, 6.4 to 5.0 V in 1 us   at most 20 us    2.79 us          ss_cold, 1.84 to 2.79          extracted core
+ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.177 V          tt, 6.177 to 6.251             extracted core
+search_rise_trimmed_2cell                5.70 to 6.30 V   6.045 V          tt -40 C, 5.982 to 6.045       extracted core
+load_step_2cell, crossing_ripple_2cell   exactly 2        2                every corner                   extracted core
+rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.293 V          tt sample 30, 5.882 to 6.293   extracted core
+model_agreement_2cell, both edges        at most 20 mV    6.43 mV          ff_hot, 5.70 to 6.43           model against extracted core
 divider_ratio_2cell, SENSE / TRIP        5.578 to 5.609   5.5884           ff_hot, 5.5884 to 5.5894       extracted divider
 ======================================== ================ ================ ============================== ===============
 
@@ -530,6 +544,16 @@ run of the Drawn cells section.
    * - The output is the second inverter, and its delay grows with the load.
      - A level shifter to VBAT and a buffer drive the 2 pF gate.
      - fall_delay 0.69 to 1.07 us. ramp_high_by_3v3, 3.300 V.
+   * - M12, the hysteresis switch, follows a full-swing first inverter.
+     - The first inverter is starved and switches at VGS(I_B), so its output
+       moves slowly near the threshold. The switch is driven by a third
+       inverter after the decision, so OUT changes only once the hysteresis
+       has engaged.
+     - load_step and crossing_ripple, and their two-cell rows: exactly two
+       edges at every corner on 0.4 V/ms crossings with the radio's 50 mV
+       load step and with 50 mV of ripple at 100 kHz at four phases. The
+       load step gave 78 edges at tt with the switch on the first
+       inverter's output.
    * - Nothing holds the output while the bias starts.
      - A bias-good detector, on a copy of I_B against a reference current and
        on VREG headroom, holds OUT low and selects the rising threshold.

@@ -112,12 +112,47 @@ of that diode pull BIASLOW down against a sixteenth of the reference. Once
 released, BGB switches the second sink off, so I_B must fall to about half its
 release level before the hold comes back: that is the detector's hysteresis.
 The release level at the settled point is therefore two sinks plus a
-sixteenth of the reference, and the ``function`` bench prints the copy over
-that level at VBAT = 3.6 V on the rising side of its triangle as
-``release_margin``.
+sixteenth of the reference.
 
-The margin on 30 mismatch samples, from the function_mismatch row of
-``signoff run signoff/ascul.toml`` of 2026-12-25 (bias, pre-regulator and
+The detector sits in ascul_core beside the trip stage, which takes BGOK and
+BGB as inputs, so it is a leaf of its own and can be drawn alone. The
+function bench reads labelled nets only, so it runs unchanged on drawn
+cells, and beside its counts it prints both thresholds of its triangle and
+BG at VBAT = 3.6 V, which move with mismatch. The release margin needs the
+currents of the copy, a sink and the pull-up, which exist on the schematic
+only, so it comes from the ``detector`` bench of ``make margins``: the whole
+core on the schematic, 30 samples at tt, ss_cold and ff_hot at -40 and 85 C,
+with probes under the detector's instance. I_B's own spread and the copy's
+mismatch with the core's diode then count in the margin. The same bench
+reads the supply check's release and hold on a slow VBAT ramp at 0.6 V/ms.
+
+From ``make margins`` of 2026-12-25, on the landed full-current detector,
+each column over the samples that gave a figure (one to four runs at a
+corner-temperature ended on a false solution and gave none):
+
+========= ====== ============= ===== ===== ============= ====================
+Corner    Temp   Release ratio Sigma Min   (mean - 4)/sd Supply hold (VREG)
+========= ====== ============= ===== ===== ============= ====================
+tt         -40 C 7.25          1.23  5.17  2.6           1.858 to 1.972 V
+tt          85 C 21.6          2.09  17.4  8.5           1.170 to 1.334 V
+ss_cold    -40 C 6.66          1.16  4.73  2.3           1.945 to 2.060 V
+ss_cold     85 C 20.2          2.03  16.1  8.0           1.285 to 1.430 V
+ff_hot     -40 C 8.30          1.34  5.97  3.2           1.772 to 1.886 V
+ff_hot      85 C 24.1          2.24  19.6  9.0           1.072 to 1.232 V
+========= ====== ============= ===== ===== ============= ====================
+
+Every sample releases with the settled copy at least 4.7 times the release
+level, but the margin above four times is only 2.3 sigma at ss_cold, -40 C.
+At ff_hot, 85 C the supply check holds at 1.171 V on average with a sigma of
+44 mV, 3.9 sigma above the 1 V dip, and its lowest sample, 1.072 V, lies
+1.7 sigma above it. Sample 15 there never held on the slow fall: the window
+in which the chain beats the stack closed on that part. That is short of
+the three sigma on every sample that the plan asks, and it goes with the
+quarter-current detector on the pending list, whose first cut widened that
+window with a longer stack.
+
+The table below is the margin as the function bench printed it in the run of
+2026-12-25 before the detector moved into the core (bias, pre-regulator and
 divider extracted), with the nominal part from ``signoff sim
 signoff/ascul.toml function --corner tt,ss_cold,ff_hot --at temp=-40,85
 --samples 0`` on the same netlist:
@@ -316,8 +351,12 @@ tap ratio falls from 0.3485 to 0.3471 just before the edge. Both effects
 raise the falling threshold, and both grow as the switch's threshold voltage
 drops with temperature. The trimmed rows include the gap, and
 hysteresis_trimmed is met at every corner and temperature (see the results in
-the README). Driving the switch from a full-swing node would remove most of
-the gap, at the cost of pushing code 31 to the divider's 0.351 V.
+the README). That was the trip stage before the hysteresis switch moved
+behind the decision (Trip stage). With the switch on a rail-to-rail node,
+hysteresis_trimmed reads 0.313 to 0.335 V over the five corners and the three
+temperatures (``signoff run signoff/ascul.toml`` of 2026-12-25, start-up and
+trip stage drawn), flat with temperature within 3.2 mV at each corner, and the
+table above predates that change.
 
 Threshold model
 ---------------
@@ -542,9 +581,11 @@ range below), a figure and not a fault.
 Drawn core
 ----------
 
-The bias, the pre-regulator and the divider are drawn by
-``layout/ascul_layout.py`` with klayout.db, one GDS a cell under build/gds/
-(``make layout``). Each cell ties its wells inside, taps the substrate from
+The start-up, the bias, the pre-regulator, the divider and the trip stage
+are drawn with klayout.db by one short file a cell in ``layout/``, on shared
+primitives (``layout/primitives.py``), and ``layout/ascul_layout.py`` writes
+one GDS a cell under build/gds/ (``make layout``). The detector is not drawn
+yet. Each cell ties its wells inside, taps the substrate from
 VSS only and labels its ports on metal in its top cell. Every resistor in the
 schematics carries the name that Magic extracts: res_xhigh_po_1p41 for the
 divider and res_high_po_0p35 for the bias strips. Magic gives the drawn body
@@ -577,8 +618,28 @@ the error-path PMOS in one well on VBAT. The upper diode has a well of its
 own on VREG, and the 800 um2 output capacitor is two NMOS gates with a
 substrate tap on each side.
 
+The start-up is its ten-device pull-up chain in one well on VBAT beside its
+three NMOS. In the trip stage the trip NMOS XM2 and the mirror copy XM1 lie
+as the bias's diode units and PMOS mirror do (channel along x, source on the
+left, gate contact above), so the cell goes beside ascul_bias unrotated and
+unmirrored. TRIP and HYST leave on the left edge, the divider's side, and
+LA, LB, DRV and OUT stay in the right half, so no wire that swings to VBAT
+crosses them. X1 runs beside neither X2 nor HYST (Failures and fixes, False
+solution once the trip stage was drawn). The drawn small nodes come to
+X1 10.1 fF, X2 13.9 fF, HYST 11.9 fF and TRIP 5.2 fF inside the cell, which
+replace the schematic's wire loads of 5, 3 and 3 fF.
+
+Two block rows of our own hold the new cells alone. ``startup_bias`` is I_B
+that the start-up brings a drawn bias core to on a 0 to 3.6 V supply ramp of
+100 us, with no kick of the bench's own. ``trip_switching_point`` is TRIP
+less NBIAS where HYST passes VREG/2 on a 0.5 mV/us TRIP ramp, with the trip
+stage beside a drawn bias core: +1.5 to +2.6 mV extracted, most of it the
+ramp's lag, against a band of -8 to +13 mV that the trip NMOS drawn ten times
+too short leaves by 157 mV or more (before X1 moved away from HYST; +2.3 to
++3.6 mV in the run below).
+
 From ``signoff run signoff/ascul_core.toml`` of 2026-12-25, where drc and lvs
-are clean for all three cells:
+are clean for all five cells:
 
 ============= ============ ============== ==========================
 Cell          Area         Wiring         Block row
@@ -586,6 +647,8 @@ Cell          Area         Wiring         Block row
 ascul_bias    2766 um2     42.7 fF        I_B 0.161 to 0.363 uA
 ascul_prereg  4048 um2     230.8 fF       VREG 2.014 to 2.415 V
 ascul_divider 24674 um2    1515.8 fF      ratio 2.7801 to 2.7805
+ascul_startup 1355 um2     145.4 fF       I_B 0.161 to 0.363 uA
+ascul_trip    3003 um2     208.5 fF       offset +2.3 to +3.6 mV
 ============= ============ ============== ==========================
 
 The tap ratio at code 16 is 89/32 = 2.78125 by design, and extraction keeps
@@ -1197,6 +1260,37 @@ OUT oscillated on a slow crossing with a load step
   every drop of 50 mV took OUT back down. The switch is now driven by a
   third inverter after the decision, and the same run gives two edges, with
   TRIP stepping from 1.080 to 1.195 V when OUT rises.
+
+False solution once the trip stage was drawn
+  The first drawing ran the HYST and X1 trunks side by side, 3.8 fF apart.
+  In the whole run at fs the trim range's code 8 then jumped TRIP to
+  -2.6 V in one 5 ns step, just as the loop began to regenerate, with
+  string_top and the hysteresis node pulled below VSS and VBAT drawing
+  169 uA, so the bench refused the run. The same deck ran clean with the
+  schematic trip stage, with that capacitance at 1 fF or 0.5 fF, or with
+  other solver settings, so the step is a false solution that the
+  coupling set up: HYST's full swing through 3.8 fF kicks the 10 fF node X1,
+  a capacitive loop around the second and third inverters. The trunks of X1
+  now run between quiet nets (BGB or BGOK, NBIAS, PBIAS), the coupling is
+  1.0 fF, and all 32 codes at fs and ss_cold run clean.
+
+The function rows lost their analog figure
+  With the detector's device currents gone from the function deck, its
+  mismatch rows printed counts only, and signoff refused them because 30
+  equal counts do not show that mismatch acts. The bench now prints both
+  thresholds of its triangle and BG at 3.6 V beside the counts.
+
+A quarter-current detector not landed
+  A first cut cut the copy to W=2 L=16, built the sinks and the decision's
+  NMOS from W=2 units in series, and rebuilt the supply check with longer
+  devices and 78 chain devices, which took the IP to 3.10 uA at tt on the
+  schematic. Before the pre-regulator starts, BGOK floats up through the
+  gates of the VBAT-side hold (about 0.9 V with VREG at 0.2 V at ss, -40 C),
+  and in that cut the pull-down came a few hundred ns after VREG passed
+  1 V, so the edge counter saw BGOK high there and counted a third edge on
+  one or two of the 180 hold_mismatch runs, and on far more once drawn. The
+  landed detector is the full-current one, and the pending list carries the
+  quarter-current detector.
 
 Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11

@@ -153,9 +153,10 @@ another run is named.
        its own release switches off, and has no resistor.
      - Own rows function_mismatch and hold_mismatch (function bench, 30
        samples at tt, ss_cold and ff_hot, at -40 and 85 C): 2 output edges
-       and 2 BGOK edges on all 180 runs. The release margin is printed
-       beside the count, and the design notes give it in sigmas. Sample 22
-       reads 8.15 at tt, -40 C and 7.55 at ss_cold, -40 C.
+       and 2 BGOK edges on all 180 runs, with both thresholds of the
+       triangle and BG printed beside the count. The release margin comes
+       from ``make margins`` on the schematic, and the design notes give it
+       in sigmas.
    * - R9
      - A false transient solution at ff, high resistors, 85 C took the
        divider's nodes to about -2000 V on code 26, and the benches took the
@@ -351,3 +352,97 @@ unless another run is named.
        TOP rises 0.59 V above the tap, passes the check and fails it against
        the tap alone; the same run with OUT planted 0.5 V above SENSE fails;
        0.6 mA from each of VBAT and SENSE fails the 1 mA bound.
+
+Review before drawing the whole IP
+----------------------------------
+
+With the trim search and the two-cell range signed off, the landed circuit
+was run on slow crossings with ripple and with the radio's load step, which
+CI did not run, and the plan for drawing the start-up, the detector and the
+trip stage was read against the circuits, the benches and the configurations
+by hand. "Now" figures are from ``signoff run signoff/ascul.toml`` of
+2026-12-25 with five of the six leaves extracted and the detector on the
+schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run, and what it shows now
+   * - R20
+     - The function and release decks saved the drain currents of the
+       detector's devices, which do not exist once the detector is drawn,
+       so the locked function rows would fail at every corner.
+     - medium
+     - The function deck saves the core's labelled nets only (BG, BGOK)
+       and prints both thresholds of its triangle and BG at 3.6 V beside its
+       counts. The release margin moved to the ``detector`` bench of
+       ``make margins``, run on the schematic.
+     - function_typical, function, function_mismatch and hold_mismatch on
+       the drawn start-up and trip stage: 2 output edges on every run of
+       function_typical, function and function_mismatch; hold_mismatch gives
+       3 BGOK edges on 9 of 180 runs at ss_cold, -40 C, where BGOK floats
+       before the pre-regulator starts (signoff/pending). The detector
+       itself is not drawn yet
+   * - R21
+     - OUT changed before the hysteresis engaged. On a 0.4 V/ms crossing
+       with VBAT 50 mV lower while OUT is high, OUT oscillated near 780 kHz
+       (78 edges at tt), with HYST parked near 1 V and TRIP moving a few mV
+       instead of its 120 mV step.
+     - high
+     - A third inverter after the decision drives the hysteresis switch,
+       and the level shifter takes X2 and that node, so the loop through the
+       switch is regenerative and OUT moves only once the hysteresis has
+       engaged.
+     - load_step, crossing_ripple and their two-cell rows (``crossing``
+       benches): exactly 2 edges at every corner for both ranges. The
+       load step gave 78 edges at tt with the switch on the first
+       inverter's output (design notes)
+   * - R22
+     - The planted circuit faults edited the start-up and trip schematics,
+       which signoff no longer simulates once those cells are drawn.
+     - high
+     - Both patches edit the drawing with the schematic, and their faults
+       build with ``make layout``.
+     - The faults check of the run: no_kick.patch fails ramp_bias_start and
+       trip_nmos_short.patch fails rise_untrimmed, on the drawn cells.
+   * - R23
+     - Moving the detector out of the trip stage broke every deck that named
+       its nodes under xtrip: loop, psrr, release, the error budget, the
+       noise estimate, the model's trip curve and the edge counter.
+     - medium
+     - Every such deck reads the core-level BG and BGOK, and the model's
+       trip curve places ascul_bgood beside ascul_trip.
+     - prereg_stability, model_agreement and model_agreement_2cell met at
+       every corner: 73.2 to 74.9 degrees, 4.47 to 5.27 mV and 5.70 to
+       6.43 mV
+   * - R24
+     - A release margin taken from the detector alone on a fixed bench I_B
+       leaves out I_B's own spread and the copy's mismatch with the core.
+     - medium
+     - The margins come from the whole core on the schematic, 30 samples,
+       with probes under the detector's instance (``make margins``).
+     - ``make margins`` of 2026-12-25 on the landed detector: release
+       ratio 4.7 or more on every sample, 2.3 sigma above four times at
+       ss_cold, -40 C; supply hold at ff_hot, 85 C 3.9 sigma above the 1 V
+       dip on average, with one sample that never held (design notes).
+       Not met yet: on the pending list with the quarter-current detector
+   * - R25
+     - Listing drawn tops in ascul.toml would put their flat extraction,
+       with Magic's whole divider, under every deck.
+     - high
+     - The tops get a configuration of their own when they are assembled;
+       ascul.toml lists only the six leaves.
+     - Not built yet: the tops are the next step of the drawing.
+   * - R26
+     - Scaling the detector's NMOS by width moves them into another model
+       bin with another threshold and twice the mismatch.
+     - high
+     - The copy is cut by W/L at the same area, and every scaled NMOS is
+       built from W=2 units in series.
+     - Not built yet: the quarter-current detector is on the pending list
+       (design notes, A quarter-current detector not landed)

@@ -63,8 +63,8 @@ ascul_uvlo2 has the same TRIM pins, and these:
 |---|---|
 | logic/ | the trim search RTL (ascul_trim_search.sv), its self-checking Icarus testbench, and the stock OpenROAD flow's config, constraints and script (flow.py) |
 | circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG), ascul_uvlo and ascul_uvlo2 (two cells) |
-| layout/ | ascul_layout.py, which draws ascul_bias, ascul_prereg and ascul_divider with klayout.db into build/gds/ |
-| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the two-cell triangles (triangle.py) and device voltages (stress.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py); the command benches take `--cells 2` for the two-cell part |
+| layout/ | one klayout.db file a drawn cell (ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_trip), their shared primitives (primitives.py), and ascul_layout.py, which draws them all into build/gds/ |
+| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the slow crossings with a load step and with ripple (crossing.py), the detector's margins on the schematic (detector.sp), the two-cell triangles (triangle.py) and device voltages (stress.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py); the command benches take `--cells 2` for the two-cell part |
 | model/ | the threshold model (threshold.py), the divider equation for both ranges, the error budget's sums, the production trim function, and the trim search's levels and expected outcome (search.py) |
 | scripts/ | the divider reduction, the full-against-reduced comparison, the recorders of the false-solution test cases, the two-cell share of parts in reach (share_2cell.py) and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py, plot_flow.py) |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget, the datasheet's curves, the two-cell mismatch runs and the two-cell device voltages |
@@ -74,13 +74,15 @@ ascul_uvlo2 has the same TRIM pins, and these:
 ## Use
 
     make                  # every bench of the whole circuit at the typical corner, with its figures
-    make layout           # draw the three cells, extract the divider and reduce it (needs $PYTHON_EXE with klayout)
+    make layout           # draw the five drawn cells, extract the divider and reduce it (needs $PYTHON_EXE with klayout)
     make logic            # the trim search's Icarus testbench alone
     make flow             # the trim search through the stock OpenROAD flow, then the routed block's view in doc/
     make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
     make crossings        # outside CI: trim, trimrange, function, ramp, search and their two-cell benches at the four corner combinations left out
     make mismatch-2cell   # outside CI: the two-cell triangles and trim search on 30 mismatch samples at both temperature ends
     make share-2cell      # outside CI: the share of 30 samples inside the two-cell trim reach at ss_cold, ff_hot, sf and fs
+    make mismatch-crossing # outside CI: the slow crossings with the load step and with ripple on 30 mismatch samples at both temperature ends
+    make margins          # outside CI: the bias-good detector's release ratio and supply-check levels in the whole core, 30 samples, on the schematic
     make stress           # outside CI: device voltages of the two-cell part at 9 V, junctions with the cells 0.4 V apart, off-switch leakage
     make compare-reduced  # outside CI: Magic's whole divider against the reduced one at tt and ss_cold
     make budget           # outside CI: the threshold error budget and the noise estimate at tt
@@ -101,57 +103,63 @@ code 16 and 27 C, with the start of its slow window, and returns the code:
 
 ## Results
 
-From `signoff run signoff/ascul.toml` on 2026-12-25, with ascul_bias,
-ascul_prereg and ascul_divider extracted from their layout (capacitance only,
-the divider reduced as the design notes describe) and ascul_startup,
-ascul_bgood and ascul_trip as schematic, which is what signoff's table calls
-"met on the schematic". Every row runs on this mixed netlist, at tt, ss_cold,
+From `signoff run signoff/ascul.toml` on 2026-12-25, with ascul_startup,
+ascul_bias, ascul_prereg, ascul_divider and ascul_trip extracted from their
+layout (capacitance only, the divider reduced as the design notes describe)
+and ascul_bgood as schematic, which is what signoff's table calls "met on the
+schematic". The detector is not drawn yet (signoff/pending). Every row runs on this mixed netlist, at tt, ss_cold,
 ff_hot, sf and fs. The trim search logic runs as RTL in Icarus, alone and
 co-simulated with that netlist through ngspice's d_cosim. The run ended
-SIGNOFF PASS, and all three planted faults (tests/faults/: two in the
-circuit, one in the logic) were caught, as was the layout fault of
+SIGNOFF OPEN: every locked row is met, and the one row that is not,
+hold_mismatch at ss_cold, -40 C, stands in signoff/pending with its cause.
+All three planted faults (tests/faults/: two in the
+circuit, each patching the schematic and the drawing, one in the logic) were
+caught, as was the layout fault of
 signoff/ascul_core.toml. The rows with the suffix _2cell are our own, for
 ascul_uvlo2, with SENSE swept and the tap at half of it.
 
 | Row | Limit | tt | All five corners |
 |---|---|---|---|
 | function_typical, function | 2 edges | 2 | 2 |
-| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.017, 3.006, 3.005 V | 2.987 to 3.030 V |
-| rise_untrimmed | 2.55 to 3.45 V | 3.006 V | 2.853 to 3.159 V |
-| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.881 to 3.180 V | |
-| hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.320, 0.314, 0.303 V | 0.296 to 0.330 V |
+| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.021, 3.010, 3.010 V | 2.981 to 3.034 V |
+| rise_untrimmed | 2.55 to 3.45 V | 3.010 V | 2.858 to 3.163 V |
+| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.922 to 3.127 V | |
+| hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.329, 0.328, 0.327 V | 0.313 to 0.335 V |
 | trim_range_down | at least 16% | 17.87% | 17.86 to 17.89% |
-| trim_range_up | at least 16% | 16.70% | 16.68 to 16.72% |
+| trim_range_up | at least 16% | 16.70% | 16.68 to 16.73% |
 | trim_step_max | at most 1.5% | 1.19% | 1.17 to 1.20% |
 | trim_step_min | at least 0.5% | 1.09% | 1.08 to 1.10% |
-| ramp_held_low | at least 2.80 V | 3.067 V | 3.067 to 3.097 V |
+| ramp_held_low | at least 2.80 V | 3.071 V | 3.042 to 3.101 V |
 | ramp_high_by_3v3 | at least 3.0 V | 3.300 V | 3.300 V |
 | ramp_bias_start | at least 0.05 uA | 0.246 uA | 0.173 to 0.327 uA |
-| fall_delay | at most 20 us | 0.88 us | 0.69 to 1.07 us |
+| fall_delay | at most 20 us | 1.03 us | 0.80 to 1.30 us |
 | quiescent | at most 8 uA | 3.36 uA | |
-| prereg_stability | at least 45 deg | 72.6 deg | 71.8 to 73.5 deg |
-| model_agreement | at most 20 mV | 2.63 mV | 2.63 to 4.06 mV |
+| prereg_stability | at least 45 deg | 74.1 deg | 73.2 to 74.9 deg |
+| model_agreement | at most 20 mV | 4.87 mV | 4.47 to 5.27 mV |
 | ripple_immunity (stretch) | 0 edges | 0 | 0 |
-| prereg_rejection (stretch) | at least 26 dB | 30.5 dB | 29.97 to 31.0 dB |
-| gating_fast_edge (own row) | at most 0.3 V | 0.86 mV | 0.75 to 0.99 mV |
-| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 0.69 to 0.85 mV |
+| prereg_rejection (stretch) | at least 26 dB | 29.5 dB | 28.9 to 30.2 dB |
+| gating_fast_edge (own row) | at most 0.3 V | 5.8 mV | 4.8 to 6.8 mV |
+| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 4.5 to 5.3 mV |
 | function_mismatch (own row), 30 samples at -40 and 85 C | 2 edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
-| hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
-| search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.017, 3.006, 3.005 V | 2.987 to 3.030 V |
-| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.978 to 3.038 V | |
+| hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 3 on 9 samples at ss_cold, -40 C, 2 on the other 171 runs (signoff/pending) |
+| load_step (own row), 0.4 V/ms crossings, 50 mV load step | 2 edges | 2 | 2 |
+| crossing_ripple (own row), same crossings, 50 mV of ripple at 100 kHz, four phases | 2 edges | 2 | 2 |
+| search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.021, 3.010, 3.010 V | 2.984 to 3.034 V |
+| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.983 to 3.041 V | |
 | logic_bench, 1812 one-cell and 2153 two-cell cases in Icarus | 0 failures | 0 | |
 | logic_reset | 0 unknown outputs | 0 | |
 | flow_setup_slow, flow_hold_slow, 5% derate | at least 0 ns | 9.394, 0.582 ns | |
 | flow_setup_fast, flow_hold_fast, 5% derate | at least 0 ns | 9.812, 0.204 ns | |
 | flow_route | 0 violations | 0 | |
-| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.037, 6.012, 6.008 V | 5.971 to 6.037 V |
-| hysteresis_trimmed_2cell at -40, 27, 85 C | 0.50 to 0.70 V | 0.605, 0.591, 0.570 V | 0.553 to 0.609 V |
+| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.012, 5.989, 5.987 V | 5.982 to 6.041 V |
+| hysteresis_trimmed_2cell at -40, 27, 85 C | 0.50 to 0.70 V | 0.619, 0.616, 0.614 V | 0.609 to 0.630 V |
 | function_2cell, function_tap_high_2cell, function_tap_low_2cell | 2 edges | 2 | 2 |
-| fall_delay_2cell, 6.4 to 5.0 V in 1 us | at most 20 us | 2.12 us | 1.66 to 2.55 us |
-| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.200 V | 6.181 to 6.243 V |
-| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.037, 6.012, 6.008 V | 6.001 to 6.066 V |
-| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.802 to 6.398 V | |
-| model_agreement_2cell | at most 20 mV | 6.61 mV | 2.92 to 6.85 mV |
+| fall_delay_2cell, 6.4 to 5.0 V in 1 us | at most 20 us | 2.45 us | 1.84 to 2.79 us |
+| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.177 V | 6.177 to 6.251 V |
+| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.045, 6.022, 6.020 V | 5.982 to 6.045 V |
+| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.882 to 6.293 V | |
+| model_agreement_2cell | at most 20 mV | 5.99 mV | 5.70 to 6.43 mV |
+| load_step_2cell, crossing_ripple_2cell (own rows), twice the levels, rate, drop and ripple | 2 edges | 2 | 2 |
 
 The ss_cold corner runs at -40 C and ff_hot at 85 C. The trimmed rows take
 the code found at 27 C and are read again at both temperature ends. The
@@ -173,16 +181,21 @@ doc/curves_tt.png` after a signoff run.
 
 `signoff run signoff/ascul_core.toml` (2026-12-25) finds no drc error and an
 lvs match in each drawn cell, and holds each block alone to a row of its own.
+The bias-good detector is not drawn yet.
 
 | Cell | Area | Wiring capacitance | Block row, five corners |
 |---|---|---|---|
+| ascul_startup | 1355 um2 | 145.4 fF | I_B reached on a 0 to 3.6 V ramp, 0.161 to 0.363 uA (0.13 to 0.42) |
 | ascul_bias | 2766 um2 | 42.7 fF | I_B 0.161 to 0.363 uA (0.13 to 0.42) |
 | ascul_prereg | 4048 um2 | 230.8 fF | VREG 2.014 to 2.415 V (1.8 to 2.5) |
 | ascul_divider | 24674 um2 | 1515.8 fF | VBAT/TRIP at code 16, 2.7801 to 2.7805 (2.766 to 2.796); SENSE/TRIP of the two-cell strap, 5.5884 to 5.5894 (5.578 to 5.609) |
+| ascul_trip | 3003 um2 | 208.5 fF | switching point less NBIAS, +2.3 to +3.6 mV (-8 to +13) |
 
 ![ascul_bias](doc/layout_ascul_bias.png) ![ascul_prereg](doc/layout_ascul_prereg.png)
 
 ![ascul_divider](doc/layout_ascul_divider.png)
+
+![ascul_startup](doc/layout_ascul_startup.png) ![ascul_trip](doc/layout_ascul_trip.png)
 
 ![ascul_trim_search, routed](doc/layout_ascul_trim_search.png)
 
@@ -193,10 +206,11 @@ and the routed trim search's by `make flow`.
 
 `.ci/run` installs the Python packages into a virtual environment in
 build/venv, checks that the chip machine's tools are on PATH, and runs
-`make test`. One whole pass from a fresh clone with no HOME took 15 min 56 s
-on 8 cores (2026-12-25), of which the spec rows of ascul took 895 s and its
-three faults 30 s, and ended with SIGNOFF PASS for ascul and for ascul_core,
-with every one-cell row and every _2cell row met. The two-cell benches run at
-all five corners inside the 30 minutes that CI may take. What is not built
-yet, and every row not met, would be listed in signoff/pending, which `make
-test` prints at the end. It is empty.
+`make test`. One whole pass from a fresh clone with no HOME took 32 min 1 s
+on 8 cores (2026-12-25), while other simulations shared the machine, and
+ended with SIGNOFF OPEN for ascul, every locked row met and hold_mismatch
+the one row listed, and SIGNOFF PASS for ascul_core. The slow-crossing
+benches and the two-cell benches run at all five corners. What is not built
+yet, and every row not met, is listed in signoff/pending, which `make test`
+prints at the end: the quarter-current detector, the detector's drawing, the
+two tops, and hold_mismatch at ss_cold, -40 C.
