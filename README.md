@@ -206,7 +206,7 @@ and the routed trim search's by `make flow`.
 
 `.ci/run` installs the Python packages into a virtual environment in
 build/venv, checks that the chip machine's tools are on PATH, and runs
-`make test`. One whole pass from a fresh clone with no HOME took 32 min 1 s
+`make test`. One whole pass from a fresh clone with no HOME took 27 min 32 s
 on 8 cores (2026-12-25), while other simulations shared the machine, and
 ended with SIGNOFF OPEN for ascul, every locked row met and hold_mismatch
 the one row listed, and SIGNOFF PASS for ascul_core. The slow-crossing
