@@ -565,7 +565,7 @@ ramp releasing at 6.120 V or more:
 Corner         Trimmed rise      Hysteresis        Search code  Ramp release
                (-40/27/85 C)     (-40/27/85 C)
 ============== ================= ================= ============ ===============
-ss_lowres_cold no reading in reach                 fail         no code
+ss_lowres_cold out of reach       out of reach      fail         no code
 ff_highres_hot 6.116/5.992/5.896 0.625/0.601/0.570 29           6.120 V
 ss_hot         5.992/6.012/6.049 0.594/0.586/0.571 7            6.233 V
 ff_cold        6.074/6.006/5.962 0.615/0.596/0.567 23           6.272 V
