@@ -1288,9 +1288,12 @@ A quarter-current detector not landed
   gates of the VBAT-side hold (about 0.9 V with VREG at 0.2 V at ss, -40 C),
   and in that cut the pull-down came a few hundred ns after VREG passed
   1 V, so the edge counter saw BGOK high there and counted a third edge on
-  one or two of the 180 hold_mismatch runs, and on far more once drawn. The
-  landed detector is the full-current one, and the pending list carries the
-  quarter-current detector.
+  one or two of the 180 hold_mismatch runs, and on far more once drawn. A
+  second cut adds a MOS capacitor from BGOK to VSS and a shorter chain (58
+  units), and gave two BGOK edges on all 180 runs, schematic and drawn, with
+  the IP at 3.105 uA, in runs of the benches alone. It has not been through
+  a whole CI pass, so the landed detector is the full-current one, and the
+  pending list carries the quarter-current detector.
 
 Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11
