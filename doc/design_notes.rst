@@ -1274,6 +1274,15 @@ False solution once the trip stage was drawn
   now run between quiet nets (BGB or BGOK, NBIAS, PBIAS), the coupling is
   1.0 fF, and all 32 codes at fs and ss_cold run clean.
 
+Loop bench overflowed at ss, -40 C
+  With the start-up and trip stage drawn, the loop bench's operating point
+  at ss_cold still converged (VREG 2.269 V, TRIP 1.451 V), but ngspice
+  printed an overflow of a res_xhigh_po body on its first Newton step from
+  0 V, and signoff refused the run, so prereg_stability had no figure there
+  in a fresh-clone CI pass. The deck now sets nodesets for TRIP, HYST, OUT
+  and three divider nodes near their values at code 16, and all five
+  corners run with no error (73.2 to 74.9 degrees).
+
 The function rows lost their analog figure
   With the detector's device currents gone from the function deck, its
   mismatch rows printed counts only, and signoff refused them because 30
