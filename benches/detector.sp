@@ -24,7 +24,7 @@ set num_threads=1
 save v(vbat) i(vsup) v(out) v(xdut.xcore.vreg) v(xdut.xcore.trip) v(xdut.xcore.hyst)
 + v(xdut.xcore.bg) v(xdut.xcore.bgok) v(xdut.xcore.xbgood.supplyok)
 + @m.xdut.xcore.xbgood.xmcopy.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xbgood.xmsink1.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xcore.xbgood.xmsink1a.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xcore.xbgood.xmpu.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xcore.xbgood.xmref12.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1u 4.68m 0 1u uic
@@ -33,7 +33,7 @@ tran 1u 4.68m 0 1u uic
 * Released, the second sink is switched off, so its twin stands in for it.
 * The pull-up on BIASLOW counts through the decision device's gain of four.
 meas tran copy avg @m.xdut.xcore.xbgood.xmcopy.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.45m to=2.5m
-meas tran sink avg @m.xdut.xcore.xbgood.xmsink1.msky130_fd_pr__nfet_g5v0d10v5[id] from=2.45m to=2.5m
+meas tran sink avg @m.xdut.xcore.xbgood.xmsink1a.msky130_fd_pr__nfet_g5v0d10v5[id] from=2.45m to=2.5m
 meas tran pull avg @m.xdut.xcore.xbgood.xmpu.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.45m to=2.5m
 meas tran reference avg @m.xdut.xcore.xbgood.xmref12.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.45m to=2.5m
 let level = 2*abs(sink) + abs(pull)/4

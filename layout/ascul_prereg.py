@@ -1,6 +1,6 @@
 """Layout of ascul_prereg."""
 
-from primitives import Canvas, centre, column, grow, snap, stub, tap, tie_gate, via1, via2, wire
+from primitives import Canvas, centre, channel, column, grow, snap, stub, tap, tie_gate, via1, wire
 
 
 def draw(layout):
@@ -95,13 +95,8 @@ def draw(layout):
     # trunks rise into a channel of third-metal lines above every column
     area = canvas.bbox("diff", "tap", "nwell")
     canvas.box("hvi", *grow(area, 0.6))
-    level = area[3] + 1.5
-    for n, (net, ends) in enumerate(sorted(trunks.items())):
-        y = level + 0.8 * n
-        for x, start in ends:
-            wire(canvas, "met2", x, start, x, y)
-            via2(canvas, x, y)
-        xs = [x for x, _ in ends]
-        wire(canvas, "met3", min(xs), y, max(xs) + 0.5 * (len(xs) == 1), y)
-        canvas.label("met3", net, xs[0], y)
+    rows = sorted(trunks.items())
+    heights = channel(canvas, rows, area[3] + 1.5)
+    for net, ends in rows:
+        canvas.label("met3", net, ends[0][0], heights[net])
     return canvas.cell

@@ -1,6 +1,6 @@
 """Layout of ascul_startup."""
 
-from primitives import Canvas, centre, chain, column, grow, snap, stub, tap, via1, via2, wire
+from primitives import Canvas, centre, chain, channel, column, grow, snap, stub, tap, via1, wire
 
 
 def draw(layout):
@@ -69,15 +69,10 @@ def draw(layout):
     # trunks rise into a channel of third-metal lines above both columns
     area = canvas.bbox("diff", "tap", "nwell")
     canvas.box("hvi", *grow(area, 0.6))
-    level = area[3] + 1.5
-    for n, (net, ends) in enumerate(sorted(trunks.items())):
-        y = level + 0.8 * n
-        for x, start in ends:
-            wire(canvas, "met2", x, start, x, y)
-            via2(canvas, x, y)
-        xs = [x for x, _ in ends]
-        wire(canvas, "met3", min(xs), y, max(xs) + 0.5 * (len(xs) == 1), y)
+    rows = sorted(trunks.items())
+    heights = channel(canvas, rows, area[3] + 1.5)
+    for net, ends in rows:
         if net != "KICK":
-            canvas.label("met3", net, xs[0], y)
+            canvas.label("met3", net, ends[0][0], heights[net])
     canvas.label("met1", "VSS", *centre(ptap))
     return canvas.cell

@@ -1,6 +1,6 @@
 """Layout of ascul_trip."""
 
-from primitives import Canvas, centre, chain, column, grow, mos, snap, stub, tap, via1, via2, wire
+from primitives import Canvas, Nets, centre, chain, channel, column, grow, lowest, mos, snap, tap, via1, wire
 
 # Orientation and pin sides
 # XM2 and XM1 lie as the diode units and the PMOS mirror of ascul_bias do:
@@ -15,27 +15,8 @@ def draw(layout):
     canvas = Canvas(layout, "ascul_trip")
     y0 = 0.0
     rail = y0 - 1.0
-    vias = {}
-
-    def reach(net, x, y):
-        vias.setdefault(net, []).append((x, y))
-
-    def drain(unit, x, net, side="right"):
-        reach(net, x, stub(canvas, unit[side], x))
-
-    def gate(unit, x, net):
-        """Gate contact widened in first metal to a trunk beside the column."""
-        strip = unit["gate"]
-        y = centre(strip)[1]
-        canvas.box("met1", strip[0], strip[1], x, strip[3])
-        via1(canvas, x, y)
-        reach(net, x, y)
-
-    def gate_trunk(units, net):
-        x = centre(units[0]["gate"])[0]
-        for unit in units:
-            via1(canvas, x, centre(unit["gate"])[1])
-            reach(net, x, centre(unit["gate"])[1])
+    nets = Nets(canvas)
+    vias, reach, drain, gate, gate_trunk = nets.vias, nets.reach, nets.drain, nets.gate, nets.gate_trunk
 
     def tie(units, x, kind, net):
         """Tap strip left of a column, joined to every left diffusion."""
@@ -194,23 +175,13 @@ def draw(layout):
     area = canvas.bbox("diff", "tap", "nwell")
     canvas.box("hvi", *grow(area, 0.6))
     order = ["HYST", "NBIAS", "X1", "PBIAS", "X2", "VREG", "BGB", "BGOK", "HOLD", "LA", "LB", "DRV", "OUT", "VBAT"]
-    level = area[3] + 1.5
-    for n, net in enumerate(order):
-        y = level + 0.8 * n
-        columns = {}
-        for x, start in vias[net]:
-            columns[x] = min(start, columns.get(x, start))
-        for x, start in columns.items():
-            wire(canvas, "met2", x, start, x, y)
-            via2(canvas, x, y)
-        xs = sorted(columns)
+    rows = [(net, [(edge, None)] * (net == "HYST") + lowest(vias[net])) for net in order]
+    heights = channel(canvas, rows, area[3] + 1.5)
+    for net, ends in rows:
         if net == "HYST":
-            xs.insert(0, edge)
-        wire(canvas, "met3", xs[0], y, xs[-1] + 0.5 * (len(xs) == 1), y)
-        if net == "HYST":
-            canvas.label("met3", net, edge + 0.2, y)
+            canvas.label("met3", net, edge + 0.2, heights[net])
         elif net == "OUT":
-            canvas.label("met3", net, xs[-1], y)
+            canvas.label("met3", net, ends[-1][0], heights[net])
         elif net not in ("X1", "X2", "LA", "LB", "DRV", "HOLD"):
-            canvas.label("met3", net, xs[0], y)
+            canvas.label("met3", net, ends[0][0], heights[net])
     return canvas.cell

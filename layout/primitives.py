@@ -223,3 +223,57 @@ def chain(canvas, x, y, count, w, l):
         second = stub(canvas, units[k + 1][side], sides[side])
         wire(canvas, "met2", sides[side], first, sides[side], second)
     return units, sides, "left" if count % 2 == 0 else "right"
+
+
+class Nets:
+    """Via sites gathered by net while a cell draws its devices, for the trunks drawn after them."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.vias = {}
+
+    def reach(self, net, x, y):
+        self.vias.setdefault(net, []).append((x, y))
+
+    def drain(self, unit, x, net, side="right"):
+        self.reach(net, x, stub(self.canvas, unit[side], x))
+
+    def gate(self, unit, x, net):
+        """Gate contact widened in first metal to a trunk beside the column."""
+        strip = unit["gate"]
+        y = centre(strip)[1]
+        self.canvas.box("met1", strip[0], strip[1], x, strip[3])
+        via1(self.canvas, x, y)
+        self.reach(net, x, y)
+
+    def gate_trunk(self, units, net):
+        x = centre(units[0]["gate"])[0]
+        for unit in units:
+            via1(self.canvas, x, centre(unit["gate"])[1])
+            self.reach(net, x, centre(unit["gate"])[1])
+
+
+def channel(canvas, rows, level, pitch=0.8):
+    """Third-metal lines above a cell's columns, one a net at pitch from level.
+    Each row is (net, ends): a second-metal riser goes from every (x, start)
+    up to the line, an end whose start is None only stretches the line, and a
+    line with one end runs 0.5 um on. Returns the height of each net's line."""
+    heights = {}
+    for n, (net, ends) in enumerate(rows):
+        y = level + pitch * n
+        for x, start in ends:
+            if start is not None:
+                wire(canvas, "met2", x, start, x, y)
+                via2(canvas, x, y)
+        xs = [x for x, _ in ends]
+        wire(canvas, "met3", min(xs), y, max(xs) + 0.5 * (len(xs) == 1), y)
+        heights[net] = y
+    return heights
+
+
+def lowest(ends):
+    """The lowest start of each x among (x, start) via sites, by x."""
+    columns = {}
+    for x, start in ends:
+        columns[x] = min(start, columns.get(x, start))
+    return sorted(columns.items())
