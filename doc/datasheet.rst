@@ -7,18 +7,18 @@ level serves a pack of two cells (Two-cell part, below). OUT goes high
 once VBAT rises past 3.00 V and low again about 0.3 V lower, and it drives the
 2 pF gate of the radio's load switch directly. The threshold needs no
 bandgap: it is the gate voltage of an NMOS at the bias current, trimmed once
-at 27 C with a 5-bit code. The whole IP draws 3.36 uA at 3.6 V and tt
+at 27 C with a 5-bit code. The whole IP draws 3.10 uA at 3.6 V and tt
 (quiescent, in the run of the Specification section).
 
 Every figure below names the run that made it and says where it comes from:
 
 - model: ``model/threshold.py`` on block curves (see Threshold model below),
 - schematic: the hand-written subcircuits with estimated wire loads,
-- extracted core: the start-up, the bias, the pre-regulator, the divider and
-  the trip stage extracted from their layout with wiring capacitance (the
-  divider reduced to merged chains, checked against Magic's whole netlist
-  within 0.2 mV), together with the bias-good detector as schematic, which is
-  not drawn yet. This is what ``signoff run signoff/ascul.toml`` simulates,
+- extracted core: all six leaves (the start-up, the bias, the
+  pre-regulator, the divider, the bias-good detector and the trip stage)
+  extracted from their layout with wiring capacitance (the divider reduced
+  to merged chains, checked against Magic's whole netlist within 0.2 mV).
+  This is what ``signoff run signoff/ascul.toml`` simulates,
 - RTL: the trim search logic in Icarus, around a behavioural UVLO,
 - routed block: the trim search after the stock OpenROAD flow, timed in
   OpenSTA.
@@ -53,11 +53,13 @@ the top of the string behind PMOS switches.
 Until a copy of I_B beats a reference current and VREG has headroom, a
 bias-good detector holds OUT low and forces the hysteresis switch on, so the
 part powers up at its rising threshold. On a slow power-up the detector lets
-go between 1.246 V (ff_hot) and 2.050 V (ss_cold), below every threshold the
-trim can set (``signoff sim signoff/ascul.toml release`` at the five corners,
-2026-12-25, on the schematic). Its supply check has 27 to 68 mV of
-hysteresis in VBAT, so the hold comes back between 1.177 V (ff_hot) and
-2.024 V (ss_cold), above a dip to 1 V. A 1 us dip of VREG to 1.0 V was caught
+go between 1.425 V (ff_hot) and 2.027 V (ss_cold), below every threshold the
+trim can set: the lowest, code 0's rising threshold, is 2.521 V at ss_cold
+(``signoff sim signoff/ascul.toml release`` at the five corners,
+2026-12-25, on the extracted core). The hold comes back between 1.194 V
+(ff_hot) and 1.974 V (ss_cold), above a dip to 1 V. The plan puts the
+release below 2.0 V at every corner; at ss_cold it is 27 mV above, on the
+pending list. A 1 us dip of VREG to 1.0 V was caught
 within 1.50 to 1.63 us in transient runs of the detector alone, made before
 the check had hysteresis, and the gating rows below still hold OUT low
 through a dip to 1 V on the whole circuit (design notes, Bias-good
@@ -77,31 +79,32 @@ Row                                      Limit            Worst value      Where
 ======================================== ================ ================ ============================== ===============
 function_typical, output edges           exactly 2        2                tt                             extracted core
 function, output edges                   exactly 2        2                every corner                   extracted core
-rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.981 to 3.034  extracted core
+rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.982 to 3.034  extracted core
 rise_untrimmed, code 16                  2.55 to 3.45 V   3.163 V          fs, 2.858 to 3.163             extracted core
-rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.127 V          tt sample 30, 2.922 to 3.127   extracted core
+rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.159 V          tt sample 22, 2.891 to 3.159   extracted core
 hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.335 V          sf -40 C, 0.313 to 0.335       extracted core
 trim_range_down                          at least 16%     17.86%           sf, 17.86 to 17.89             extracted core
 trim_range_up                            at least 16%     16.68%           ff_hot, 16.68 to 16.73         extracted core
 trim_step_max                            at most 1.5%     1.20%            ff_hot, 1.17 to 1.20           extracted core
 trim_step_min                            at least 0.5%    1.08%            ff_hot, 1.08 to 1.10           extracted core
-ramp_held_low, 100 us ramp               at least 2.80 V  3.042 V          fs, 3.042 to 3.101             extracted core
+ramp_held_low, 100 us ramp               at least 2.80 V  3.043 V          fs, 3.043 to 3.136             extracted core
 ramp_high_by_3v3, 100 us ramp            at least 3.0 V   3.300 V          every corner                   extracted core
 ramp_bias_start                          at least 0.05 uA 0.173 uA         ss_cold, 0.173 to 0.327        extracted core
-fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.30 us          ss_cold, 0.80 to 1.30          extracted core
-quiescent at 3.6 V                       at most 8 uA     3.36 uA          tt                             extracted core
-prereg_stability, phase margin           at least 45 deg  73.2 deg         fs, 73.2 to 74.9               extracted core
-model_agreement, both edges              at most 20 mV    5.27 mV          fs, 4.47 to 5.27               model against extracted core
+fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.30 us          ss_cold, 0.81 to 1.30          extracted core
+quiescent at 3.6 V                       at most 8 uA     3.10 uA          tt                             extracted core
+quiescent_budget (own row)               at most 3.15 uA  3.10 uA          tt                             extracted core
+prereg_stability, phase margin           at least 45 deg  70.9 deg         fs, 70.9 to 72.5               extracted core
+model_agreement, both edges              at most 20 mV    5.31 mV          fs, 4.50 to 5.31               model against extracted core
 ripple_immunity (stretch)                0 extra edges    0                every corner                   extracted core
-prereg_rejection (stretch)               at least 26 dB   28.92 dB         ss_cold, 28.92 to 30.16        extracted core
-gating_fast_edge (own row)               at most 0.3 V    6.8 mV           ss_cold, 4.8 to 6.8 mV         extracted core
+prereg_rejection (stretch)               at least 26 dB   29.27 dB         ss_cold, 29.27 to 30.47        extracted core
+gating_fast_edge (own row)               at most 0.3 V    6.7 mV           ss_cold, 4.6 to 6.7 mV         extracted core
 gating_fast_edge_mismatch, 30 samples    at most 0.3 V    5.3 mV           ff_hot sample 19               extracted core
 function_mismatch (own row)              exactly 2        2                180 runs, see below            extracted core
-hold_mismatch (own row)                  exactly 2        3                9 runs at ss_cold -40 C        extracted core
+hold_mismatch (own row)                  exactly 2        2                180 runs, see below            extracted core
 load_step (own row)                      exactly 2        2                every corner                   extracted core
 crossing_ripple (own row)                exactly 2        2                every corner, four phases      extracted core
-search_rise_trimmed at -40, 27, 85 C     2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.984 to 3.034  extracted core
-search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.041 V          tt, 2.983 to 3.041             extracted core
+search_rise_trimmed at -40, 27, 85 C     2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.985 to 3.034  extracted core
+search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.036 V          tt, 2.976 to 3.036             extracted core
 logic_bench, 3965 cases                  0 failures       0                Icarus, both ranges            RTL
 logic_reset                              0 unknown bits   0                Icarus, both ranges            RTL
 flow_setup_slow, flow_hold_slow          at least 0 ns    0.582 ns         slow, setup 9.394 ns           routed block
@@ -110,11 +113,8 @@ flow_route                               0 violations     0                detai
 ======================================== ================ ================ ============================== ===============
 
 The two mismatch rows of our own run the function triangle on 30 samples at
-tt, ss_cold and ff_hot, each at -40 and 85 C. OUT switches exactly twice on
-every one of the 180 runs. BGOK does too on 171 of them, and on 9 samples at
-ss_cold, -40 C it is counted high once more just as VREG passes 1 V, before
-the detector has pulled it down (a float of the undriven node that leaves
-OUT low, on the pending list). The load_step and crossing_ripple rows cross
+tt, ss_cold and ff_hot, each at -40 and 85 C. OUT and BGOK each switch
+exactly twice on every one of the 180 runs. The load_step and crossing_ripple rows cross
 each threshold at 0.4 V/ms, once with VBAT 50 mV lower while OUT is high and
 once with 50 mV of ripple at 100 kHz at four phases. The model's rows come from
 the ``model`` bench, which compares ``model/threshold.py`` on block curves
@@ -139,6 +139,9 @@ ascul_prereg  4048 um2  230.8 fF           VREG 2.415 V at ss_cold (1.8 to 2.5 V
 ascul_divider 24674 um2 1515.8 fF          tap ratio 2.7801 at fs (2.766 to 2.796)
 ascul_startup 1355 um2  145.4 fF           I_B reached on a supply ramp, 0.161 uA at ss_cold (0.13 to 0.42 uA)
 ascul_trip    3003 um2  208.5 fF           switching point less NBIAS, +3.6 mV at sf (-8 to +13 mV)
+ascul_bgood   8194 um2  844.8 fF           release on a VREG ramp, 2.018 V at ss_cold (1.25 to 2.10 V);
+                                           each sink over the reference, 0.0335 at fs (0.028 to 0.036);
+                                           0.235 uA at tt (0.10 to 0.25 uA)
 ============= ========= ================== =====================================================
 
 .. image:: layout_ascul_bias.png
@@ -146,6 +149,7 @@ ascul_trip    3003 um2  208.5 fF           switching point less NBIAS, +3.6 mV a
 .. image:: layout_ascul_divider.png
 .. image:: layout_ascul_startup.png
 .. image:: layout_ascul_trip.png
+.. image:: layout_ascul_bgood.png
 
 Trim
 ----
@@ -326,17 +330,17 @@ it. These rows are our own, each with the suffix _2cell.
 ======================================== ================ ================ ============================== ===============
 Row                                      Limit            Worst value      Where, and the range            Source
 ======================================== ================ ================ ============================== ===============
-rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.041 V          ss_cold -40 C, 5.982 to 6.041  extracted core
+rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.041 V          ss_cold -40 C, 5.983 to 6.041  extracted core
 hysteresis_trimmed_2cell, same points    0.50 to 0.70 V   0.630 V          sf -40 C, 0.609 to 0.630       extracted core
 function_2cell, 0 to 8.4 to 0 V          exactly 2        2                every corner                   extracted core
 function_tap_high_2cell, lower cell high exactly 2        2                every corner                   extracted core
 function_tap_low_2cell, upper cell high  exactly 2        2                every corner                   extracted core
 fall_delay_2cell, 6.4 to 5.0 V in 1 us   at most 20 us    2.79 us          ss_cold, 1.84 to 2.79          extracted core
-ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.177 V          tt, 6.177 to 6.251             extracted core
-search_rise_trimmed_2cell                5.70 to 6.30 V   6.045 V          tt -40 C, 5.982 to 6.045       extracted core
+ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.180 V          tt, 6.180 to 6.296             extracted core
+search_rise_trimmed_2cell                5.70 to 6.30 V   6.046 V          tt -40 C, 5.983 to 6.046       extracted core
 load_step_2cell, crossing_ripple_2cell   exactly 2        2                every corner                   extracted core
-rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.293 V          tt sample 30, 5.882 to 6.293   extracted core
-model_agreement_2cell, both edges        at most 20 mV    6.43 mV          ff_hot, 5.70 to 6.43           model against extracted core
+rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.356 V          tt sample 22, 5.814 to 6.356   extracted core
+model_agreement_2cell, both edges        at most 20 mV    6.44 mV          ff_hot, 5.71 to 6.44           model against extracted core
 divider_ratio_2cell, SENSE / TRIP        5.578 to 5.609   5.5884           ff_hot, 5.5884 to 5.5894       extracted divider
 ======================================== ================ ================ ============================== ===============
 
@@ -525,9 +529,11 @@ run of the Drawn cells section.
        prereg_stability 71.8 to 73.5 degrees, prereg_rejection 29.97 dB or
        more up to 100 kHz.
    * - 2.5 uA bias and about 12 uA in all.
-     - I_B 0.246 uA at tt, 3.36 uA in all.
-     - quiescent, 3.36 uA at tt. bias_current on the extracted bias alone,
-       0.161 to 0.363 uA.
+     - I_B 0.246 uA at tt, 3.10 uA in all, of which the bias-good detector
+       takes 0.235 uA with its copy of I_B at a quarter.
+     - quiescent, 3.10 uA at tt. bias_current on the extracted bias alone,
+       0.161 to 0.363 uA; bgood_current on the extracted detector alone,
+       0.235 uA at tt.
    * - No trim. The threshold holds within about 8%.
      - Five PMOS-switched trim sections at the top of the string, one at
        27 C, with the NMOS switch kept only for the hysteresis at the bottom.

@@ -103,16 +103,24 @@ the trip stage needs. Either one alone brings the hold back. It has no
 resistor, so no hand count of the res_xhigh_po temperature coefficient that
 ngspice drops is needed for it.
 
-Release on current. A PMOS copy of the core's diode (W=4 L=8, four times the
-core unit's area) feeds BG, against two NMOS sinks that each carry an eighth of
-a reference current. The reference is twelve long PMOS in series with their
-gates on VSS, about 50 nA at VREG = 2.2 V, with no I_B and no resistor in it.
-The excess of the copy over the sinks flows into a diode on BG, and four copies
-of that diode pull BIASLOW down against a sixteenth of the reference. Once
-released, BGB switches the second sink off, so I_B must fall to about half its
-release level before the hold comes back: that is the detector's hysteresis.
-The release level at the settled point is therefore two sinks plus a
-sixteenth of the reference.
+Release on current. A PMOS copy of I_B (W=2 L=16: a quarter of the core
+diode's W/L at four times its area, so the matching of a W=4 L=8 copy) feeds
+BG, against two NMOS sinks that each carry a thirty-second of a reference
+current. The reference is twelve long PMOS in series with their gates on
+VSS, about 50 nA at VREG = 2.2 V, with no I_B and no resistor in it. Each
+sink is four W=2 L=16 units in series against the reference's four W=2 L=8
+diodes in parallel: every scaled NMOS is built from W=2 units, because a
+narrower one falls into another model bin with another threshold and twice
+the mismatch. The excess of the copy over the sinks flows into a diode on
+BG, and four copies of that diode pull BIASLOW down against a sixteenth of
+the reference. Once released, BGB switches the second sink off, so I_B must
+fall to about half its release level before the hold comes back: that is the
+detector's hysteresis. The release level at the settled point is therefore
+two sinks plus a quarter of the sixteenth of the reference that pulls
+BIASLOW up, seen through the decision device's gain of four. Until the
+detector was cut to this size it copied I_B at full current (W=4 L=8, sinks
+of an eighth), and the IP drew 3.36 uA; the tables below marked "full-current
+detector" are from that circuit.
 
 The detector sits in ascul_core beside the trip stage, which takes BGOK and
 BGB as inputs, so it is a leaf of its own and can be drawn alone. The
@@ -126,9 +134,38 @@ with probes under the detector's instance. I_B's own spread and the copy's
 mismatch with the core's diode then count in the margin. The same bench
 reads the supply check's release and hold on a slow VBAT ramp at 0.6 V/ms.
 
-From ``make margins`` of 2026-12-25, on the landed full-current detector,
-each column over the samples that gave a figure (one to four runs at a
-corner-temperature ended on a false solution and gave none):
+From ``make margins`` of 2026-12-25 on the landed quarter-current detector,
+all 180 runs gave a figure. The release ratio is the settled copy over two
+sinks plus a quarter of the pull-up, each from its device's drain current at
+VBAT = 3.6 V; the supply levels are VREG where the check lets go on a
+0.6 V/ms rise and holds again on the fall:
+
+========= ====== ============= ===== ===== ============= ================= =================
+Corner    Temp   Release ratio Sigma Min   (mean - 4)/sd Supply release    Supply hold
+========= ====== ============= ===== ===== ============= ================= =================
+tt         -40 C 10.03         1.41  7.50  4.3           1.906 to 1.946 V  1.897 to 1.938 V
+tt          85 C 23.08         1.90  18.98 10.0          1.309 to 1.359 V  1.278 to 1.332 V
+ss_cold    -40 C 9.40          1.35  7.01  4.0           1.975 to 2.014 V  1.964 to 2.005 V
+ss_cold     85 C 21.84         1.86  17.89 9.6           1.381 to 1.428 V  1.350 to 1.401 V
+ff_hot     -40 C 11.17         1.52  8.42  4.7           1.840 to 1.880 V  1.829 to 1.869 V
+ff_hot      85 C 25.30         1.98  20.97 10.8          1.230 to 1.282 V  1.197 to 1.255 V
+========= ====== ============= ===== ===== ============= ================= =================
+
+Every sample releases with the settled copy at least 7.0 times the release
+level, and the margin above four times is 4.0 sigma or more at every
+corner-temperature, ss_cold, -40 C the least. At ff_hot, 85 C the supply
+check holds at VREG = 1.230 V on average with a sigma of 13 mV, 17 sigma
+above the 1 V dip, and its lowest sample, 1.197 V, lies 15 sigma above it;
+every sample held on the slow fall. The stack's longer devices narrowed the
+spread of the levels from a sigma of 27 to 64 mV to 9 to 13 mV. In VBAT the
+check releases at 1.986 to 2.029 V at ss_cold, -40 C (mean 2.011 V), so 27
+of the 30 samples there let go above the 2.0 V that the plan gives (the
+stretch row detector_supply_release, and the pending list); code 0's rising
+threshold at that corner is 2.521 V in the run of the Specification.
+
+The table below is the full-current detector's, from ``make margins`` of
+2026-12-25, each column over the samples that gave a figure (one to four
+runs at a corner-temperature ended on a false solution and gave none):
 
 ========= ====== ============= ===== ===== ============= ====================
 Corner    Temp   Release ratio Sigma Min   (mean - 4)/sd Supply hold (VREG)
@@ -146,10 +183,9 @@ level, but the margin above four times is only 2.3 sigma at ss_cold, -40 C.
 At ff_hot, 85 C the supply check holds at 1.171 V on average with a sigma of
 44 mV, 3.9 sigma above the 1 V dip, and its lowest sample, 1.072 V, lies
 1.7 sigma above it. Sample 15 there never held on the slow fall: the window
-in which the chain beats the stack closed on that part. That is short of
-the three sigma on every sample that the plan asks, and it goes with the
-quarter-current detector on the pending list, whose first cut widened that
-window with a longer stack.
+in which the chain beats the stack closed on that part. That was short of
+the three sigma on every sample that the plan asks, and the quarter-current
+detector's longer stack widened that window.
 
 The table below is the margin as the function bench printed it in the run of
 2026-12-25 before the detector moved into the core (bias, pre-regulator and
@@ -183,9 +219,15 @@ runs above it reads margins of 8.33 (tt, -40 C, copy 158.4 nA against
 of OUT and of BGOK.
 
 Supply check. VREG is good once it passes the two gate voltages of a PMOS and
-an NMOS diode in series plus some overdrive: four copies of that stack's
-current pull SX down against 24 PMOS in series with their gates on VSS, which
-need one gate voltage only. Below the stack's two gate voltages the chain wins,
+an NMOS diode in series plus some overdrive: copies of that stack's current
+pull SX down against a chain of PMOS in series with their gates on VSS, which
+need one gate voltage only. In the landed detector the stack is long (the
+PMOS diode two W=0.42 L=16 units, the NMOS diode W=0.42 L=8, five mirror
+units), the chain has 58 devices of W=0.42 L=4 and two more for the
+hysteresis, and a MOS capacitor from VREG to SA lets SA follow VREG's slope;
+the circuit file gives the reason for each. The rest of this paragraph and
+the table after it describe the full-current detector's check, with four
+mirror copies and 24 chain devices. Below the stack's two gate voltages the chain wins,
 so SX starts high (supply low) from 0 V. The devices on SA are short
 (W=0.42 L=3) so that SA follows VREG in well under a microsecond. Scratch
 transient runs of the block alone (VREG from 0 to 2.2 V in 1 ms, a 1 us fall
@@ -234,7 +276,13 @@ rises again. The devices load SX and not SA, so SA still follows a dip. The
 table above is from the block before this change and was not run again.
 
 The ``release`` bench ramps VBAT from 0 to 2.4 V in 1 ms and back and reads
-where BGOK passes VREG/2 (``signoff sim signoff/ascul.toml release --corner
+where BGOK passes VREG/2. With the quarter-current detector, on the six
+extracted leaves (``signoff sim signoff/ascul.toml release --corner
+tt,ss_cold,ff_hot,sf,fs``, 2026-12-25), it releases and holds at
+1.674 / 1.600 V at tt, 2.027 / 1.974 V at ss_cold, 1.425 / 1.194 V at
+ff_hot, 1.642 / 1.537 V at sf and 1.714 / 1.651 V at fs, and the output
+stays under 5 mV up to 2.4 V. The figures that follow are the full-current
+detector's (``signoff sim signoff/ascul.toml release --corner
 CORNER`` on the schematic, 2026-12-25, with the hysteresis): release at
 1.656 V and hold at 1.620 V at tt, 2.050 / 2.024 V at ss_cold, 1.246 /
 1.177 V at ff_hot, 1.600 / 1.558 V at sf and 1.704 / 1.671 V at fs, 27 to
@@ -581,11 +629,11 @@ range below), a figure and not a fault.
 Drawn core
 ----------
 
-The start-up, the bias, the pre-regulator, the divider and the trip stage
-are drawn with klayout.db by one short file a cell in ``layout/``, on shared
-primitives (``layout/primitives.py``), and ``layout/ascul_layout.py`` writes
-one GDS a cell under build/gds/ (``make layout``). The detector is not drawn
-yet. Each cell ties its wells inside, taps the substrate from
+All six leaves (the start-up, the bias, the pre-regulator, the divider, the
+bias-good detector and the trip stage) are drawn with klayout.db by one short
+file a cell in ``layout/``, on shared primitives (``layout/primitives.py``),
+and ``layout/ascul_layout.py`` writes one GDS a cell under build/gds/
+(``make layout``). Each cell ties its wells inside, taps the substrate from
 VSS only and labels its ports on metal in its top cell. Every resistor in the
 schematics carries the name that Magic extracts: res_xhigh_po_1p41 for the
 divider and res_high_po_0p35 for the bias strips. Magic gives the drawn body
@@ -629,6 +677,13 @@ solution once the trip stage was drawn). The drawn small nodes come to
 X1 10.1 fF, X2 13.9 fF, HYST 11.9 fF and TRIP 5.2 fF inside the cell, which
 replace the schematic's wire loads of 5, 3 and 3 fF.
 
+The detector stands in columns of equal units: the copy, the reference's
+twelve PMOS and its four diodes, the sinks and the pull-up as chains of
+W=2 L=16 units, the supply check's stack and mirror, and its 60 chain
+devices in four columns of 15 in one well on VREG. Its ports leave on a
+third-metal bus along the top edge. The MOS capacitor on BGOK sits beside
+the pull-downs of the joined hold.
+
 Two block rows of our own hold the new cells alone. ``startup_bias`` is I_B
 that the start-up brings a drawn bias core to on a 0 to 3.6 V supply ramp of
 100 us, with no kick of the bench's own. ``trip_switching_point`` is TRIP
@@ -639,7 +694,7 @@ too short leaves by 157 mV or more (before X1 moved away from HYST; +2.3 to
 +3.6 mV in the run below).
 
 From ``signoff run signoff/ascul_core.toml`` of 2026-12-25, where drc and lvs
-are clean for all five cells:
+are clean for all six cells:
 
 ============= ============ ============== ==========================
 Cell          Area         Wiring         Block row
@@ -649,6 +704,7 @@ ascul_prereg  4048 um2     230.8 fF       VREG 2.014 to 2.415 V
 ascul_divider 24674 um2    1515.8 fF      ratio 2.7801 to 2.7805
 ascul_startup 1355 um2     145.4 fF       I_B 0.161 to 0.363 uA
 ascul_trip    3003 um2     208.5 fF       offset +2.3 to +3.6 mV
+ascul_bgood   8194 um2     844.8 fF       release 1.395 to 2.018 V
 ============= ============ ============== ==========================
 
 The tap ratio at code 16 is 89/32 = 2.78125 by design, and extraction keeps
@@ -1289,20 +1345,32 @@ The function rows lost their analog figure
   equal counts do not show that mismatch acts. The bench now prints both
   thresholds of its triangle and BG at 3.6 V beside the counts.
 
-A quarter-current detector not landed
-  A first cut cut the copy to W=2 L=16, built the sinks and the decision's
-  NMOS from W=2 units in series, and rebuilt the supply check with longer
-  devices and 78 chain devices, which took the IP to 3.10 uA at tt on the
-  schematic. Before the pre-regulator starts, BGOK floats up through the
-  gates of the VBAT-side hold (about 0.9 V with VREG at 0.2 V at ss, -40 C),
-  and in that cut the pull-down came a few hundred ns after VREG passed
-  1 V, so the edge counter saw BGOK high there and counted a third edge on
-  one or two of the 180 hold_mismatch runs, and on far more once drawn. A
-  second cut adds a MOS capacitor from BGOK to VSS and a shorter chain (58
-  units), and gave two BGOK edges on all 180 runs, schematic and drawn, with
-  the IP at 3.105 uA, in runs of the benches alone. It has not been through
-  a whole CI pass, so the landed detector is the full-current one, and the
-  pending list carries the quarter-current detector.
+BGOK floated high before the pre-regulator started
+  With the full-current detector and the drawn trip stage, hold_mismatch
+  counted 3 BGOK edges on 9 of 30 samples at ss_cold, -40 C. Before the
+  pre-regulator starts, BGOK is driven by nothing and floats up through the
+  gates of the VBAT-side hold and the trip stage's wiring to VBAT (about
+  0.8 V), and the edge counter, which starts once VREG passes 1 V, saw it
+  high there once before the detector pulled it down. OUT stayed low. The
+  first quarter-current cut (copy W=2 L=16, sinks and the decision's NMOS
+  from W=2 units in series, a supply check with longer devices and 78 chain
+  devices, the IP at 3.10 uA) still missed on one or two of 180 runs on the
+  schematic and on 108 of 180 once drawn. Fix: a MOS capacitor from BGOK to
+  VSS (W=4 L=8, about 30 fF while off) holds BGOK down against that
+  coupling. hold_mismatch now gives two BGOK edges on all 180 runs on the
+  six extracted leaves (``signoff run signoff/ascul.toml`` of 2026-12-25).
+
+The supply check's release above 2.0 V at ss, -40 C
+  The plan puts the detector's release below VBAT = 2.0 V at every corner.
+  Three attempts: the full-current detector released at 2.050 V on the
+  release bench; a 78-device chain released at 1.994 V, but once drawn its
+  check held under 1 V at ff, 85 C on the function triangle's 9 V/ms fall,
+  since a weaker chain charges SX more slowly; the landed 58-device chain
+  releases at 2.027 V (release bench on the extracted core, 2026-12-25) and
+  at 1.986 to 2.029 V on 30 samples (``make margins``). The level is two
+  gate voltages, so it falls about 6 mV/K, and the dip to 1 V at ff, 85 C
+  bounds the other end. Every trim code is still measured, since code 0's
+  rising threshold there is 2.521 V. It stays on the pending list.
 
 Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11

@@ -361,8 +361,7 @@ was run on slow crossings with ripple and with the radio's load step, which
 CI did not run, and the plan for drawing the start-up, the detector and the
 trip stage was read against the circuits, the benches and the configurations
 by hand. "Now" figures are from ``signoff run signoff/ascul.toml`` of
-2026-12-25 with five of the six leaves extracted and the detector on the
-schematic, unless another run is named.
+2026-12-25 with all six leaves extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -383,11 +382,11 @@ schematic, unless another run is named.
        counts. The release margin moved to the ``detector`` bench of
        ``make margins``, run on the schematic.
      - function_typical, function, function_mismatch and hold_mismatch on
-       the drawn start-up and trip stage: 2 output edges on every run of
-       function_typical, function and function_mismatch; hold_mismatch gives
-       3 BGOK edges on 9 of 180 runs at ss_cold, -40 C, where BGOK floats
-       before the pre-regulator starts (signoff/pending). The detector
-       itself is not drawn yet
+       the six extracted leaves, ``signoff run signoff/ascul.toml`` of
+       2026-12-25 after the detector was drawn: 2 output edges and 2 BGOK
+       edges on every run. Before the MOS capacitor on BGOK, hold_mismatch
+       gave 3 BGOK edges on 9 of 180 runs at ss_cold, -40 C, where BGOK
+       floated before the pre-regulator started (design notes)
    * - R21
      - OUT changed before the hysteresis engaged. On a 0.4 V/ms crossing
        with VBAT 50 mV lower while OUT is high, OUT oscillated near 780 kHz
@@ -418,19 +417,22 @@ schematic, unless another run is named.
      - Every such deck reads the core-level BG and BGOK, and the model's
        trip curve places ascul_bgood beside ascul_trip.
      - prereg_stability, model_agreement and model_agreement_2cell met at
-       every corner: 73.2 to 74.9 degrees, 4.47 to 5.27 mV and 5.70 to
-       6.43 mV
+       every corner on the six extracted leaves: 70.9 to 72.5 degrees, 4.50
+       to 5.31 mV and 5.71 to 6.44 mV
    * - R24
      - A release margin taken from the detector alone on a fixed bench I_B
        leaves out I_B's own spread and the copy's mismatch with the core.
      - medium
      - The margins come from the whole core on the schematic, 30 samples,
        with probes under the detector's instance (``make margins``).
-     - ``make margins`` of 2026-12-25 on the landed detector: release
-       ratio 4.7 or more on every sample, 2.3 sigma above four times at
-       ss_cold, -40 C; supply hold at ff_hot, 85 C 3.9 sigma above the 1 V
-       dip on average, with one sample that never held (design notes).
-       Not met yet: on the pending list with the quarter-current detector
+     - ``make margins`` of 2026-12-25 on the quarter-current detector:
+       release ratio 7.0 or more on every sample, 4.0 sigma or more above
+       four times at every corner-temperature (ss_cold, -40 C the least);
+       supply hold at ff_hot, 85 C 17 sigma above the 1 V dip on average and
+       15 sigma at its lowest sample, every sample holding (design notes).
+       The supply check's release at ss_cold, -40 C, 1.986 to 2.029 V of
+       VBAT, lies above the plan's 2.0 V on 27 of 30 samples: on the
+       pending list
    * - R25
      - Listing drawn tops in ascul.toml would put their flat extraction,
        with Magic's whole divider, under every deck.
@@ -444,5 +446,7 @@ schematic, unless another run is named.
      - high
      - The copy is cut by W/L at the same area, and every scaled NMOS is
        built from W=2 units in series.
-     - Not built yet: the quarter-current detector is on the pending list
-       (design notes, A quarter-current detector not landed)
+     - bgood_sink_ratio on the extracted detector alone, 0.0313 to 0.0335
+       at the five corners against 1/32 = 0.03125 by design; one series
+       unit more or less would give 0.025 or 0.042. bgood_current 0.235 uA
+       at tt, and the IP 3.10 uA (quiescent_budget, at most 3.15 uA)

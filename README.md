@@ -4,7 +4,7 @@ ASCUL is a trimmed, bandgap-free under-voltage lockout for the single Li-ion
 cell of a low-power radio SoC, built from the 5 V devices of the SKY130 PDK and
 powered from the cell alone. Its output closes the radio's power switch once
 VBAT rises past 3.00 V and opens it again about 300 mV lower. The whole IP draws
-3.36 uA at 3.6 V and tt (quiescent, in the run of the Results section). A
+3.10 uA at 3.6 V and tt (quiescent, in the run of the Results section). A
 second top level, ascul_uvlo2, serves a pack of two cells in series with the
 same core: it runs from the tap between the cells and senses the pack top,
 with a threshold of 6.00 V.
@@ -74,7 +74,7 @@ ascul_uvlo2 has the same TRIM pins, and these:
 ## Use
 
     make                  # every bench of the whole circuit at the typical corner, with its figures
-    make layout           # draw the five drawn cells, extract the divider and reduce it (needs $PYTHON_EXE with klayout)
+    make layout           # draw the six leaf cells, extract the divider and reduce it (needs $PYTHON_EXE with klayout)
     make logic            # the trim search's Icarus testbench alone
     make flow             # the trim search through the stock OpenROAD flow, then the routed block's view in doc/
     make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
@@ -103,15 +103,13 @@ code 16 and 27 C, with the start of its slow window, and returns the code:
 
 ## Results
 
-From `signoff run signoff/ascul.toml` on 2026-12-25, with ascul_startup,
-ascul_bias, ascul_prereg, ascul_divider and ascul_trip extracted from their
-layout (capacitance only, the divider reduced as the design notes describe)
-and ascul_bgood as schematic, which is what signoff's table calls "met on the
-schematic". The detector is not drawn yet (signoff/pending). Every row runs on this mixed netlist, at tt, ss_cold,
-ff_hot, sf and fs. The trim search logic runs as RTL in Icarus, alone and
-co-simulated with that netlist through ngspice's d_cosim. The run ended
-SIGNOFF OPEN: every locked row is met, and the one row that is not,
-hold_mismatch at ss_cold, -40 C, stands in signoff/pending with its cause.
+From `signoff run signoff/ascul.toml` on 2026-12-25, with all six leaves
+(ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood and
+ascul_trip) extracted from their layout (capacitance only, the divider
+reduced as the design notes describe). Every row runs on that netlist, at
+tt, ss_cold, ff_hot, sf and fs. The trim search logic runs as RTL in Icarus,
+alone and co-simulated with that netlist through ngspice's d_cosim. The run
+ended SIGNOFF PASS, with every locked row and every row of our own met.
 All three planted faults (tests/faults/: two in the
 circuit, each patching the schematic and the drawing, one in the logic) were
 caught, as was the layout fault of
@@ -121,44 +119,45 @@ ascul_uvlo2, with SENSE swept and the tap at half of it.
 | Row | Limit | tt | All five corners |
 |---|---|---|---|
 | function_typical, function | 2 edges | 2 | 2 |
-| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.021, 3.010, 3.010 V | 2.981 to 3.034 V |
+| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.021, 3.011, 3.010 V | 2.982 to 3.034 V |
 | rise_untrimmed | 2.55 to 3.45 V | 3.010 V | 2.858 to 3.163 V |
-| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.922 to 3.127 V | |
+| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.891 to 3.159 V | |
 | hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.329, 0.328, 0.327 V | 0.313 to 0.335 V |
 | trim_range_down | at least 16% | 17.87% | 17.86 to 17.89% |
 | trim_range_up | at least 16% | 16.70% | 16.68 to 16.73% |
 | trim_step_max | at most 1.5% | 1.19% | 1.17 to 1.20% |
 | trim_step_min | at least 0.5% | 1.09% | 1.08 to 1.10% |
-| ramp_held_low | at least 2.80 V | 3.071 V | 3.042 to 3.101 V |
+| ramp_held_low | at least 2.80 V | 3.073 V | 3.043 to 3.136 V |
 | ramp_high_by_3v3 | at least 3.0 V | 3.300 V | 3.300 V |
 | ramp_bias_start | at least 0.05 uA | 0.246 uA | 0.173 to 0.327 uA |
-| fall_delay | at most 20 us | 1.03 us | 0.80 to 1.30 us |
-| quiescent | at most 8 uA | 3.36 uA | |
-| prereg_stability | at least 45 deg | 74.1 deg | 73.2 to 74.9 deg |
-| model_agreement | at most 20 mV | 4.87 mV | 4.47 to 5.27 mV |
+| fall_delay | at most 20 us | 1.03 us | 0.81 to 1.30 us |
+| quiescent | at most 8 uA | 3.10 uA | |
+| quiescent_budget (own row) | at most 3.15 uA | 3.10 uA | |
+| prereg_stability | at least 45 deg | 71.4 deg | 70.9 to 72.5 deg |
+| model_agreement | at most 20 mV | 4.89 mV | 4.50 to 5.31 mV |
 | ripple_immunity (stretch) | 0 edges | 0 | 0 |
-| prereg_rejection (stretch) | at least 26 dB | 29.5 dB | 28.9 to 30.2 dB |
-| gating_fast_edge (own row) | at most 0.3 V | 5.8 mV | 4.8 to 6.8 mV |
-| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 4.5 to 5.3 mV |
+| prereg_rejection (stretch) | at least 26 dB | 29.8 dB | 29.3 to 30.5 dB |
+| gating_fast_edge (own row) | at most 0.3 V | 5.6 mV | 4.6 to 6.7 mV |
+| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 4.4 to 5.3 mV |
 | function_mismatch (own row), 30 samples at -40 and 85 C | 2 edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
-| hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 3 on 9 samples at ss_cold, -40 C, 2 on the other 171 runs (signoff/pending) |
+| hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
 | load_step (own row), 0.4 V/ms crossings, 50 mV load step | 2 edges | 2 | 2 |
 | crossing_ripple (own row), same crossings, 50 mV of ripple at 100 kHz, four phases | 2 edges | 2 | 2 |
-| search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.021, 3.010, 3.010 V | 2.984 to 3.034 V |
-| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.983 to 3.041 V | |
+| search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.021, 3.011, 3.010 V | 2.985 to 3.034 V |
+| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.976 to 3.036 V | |
 | logic_bench, 1812 one-cell and 2153 two-cell cases in Icarus | 0 failures | 0 | |
 | logic_reset | 0 unknown outputs | 0 | |
 | flow_setup_slow, flow_hold_slow, 5% derate | at least 0 ns | 9.394, 0.582 ns | |
 | flow_setup_fast, flow_hold_fast, 5% derate | at least 0 ns | 9.812, 0.204 ns | |
 | flow_route | 0 violations | 0 | |
-| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.012, 5.989, 5.987 V | 5.982 to 6.041 V |
+| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.013, 5.990, 5.988 V | 5.983 to 6.041 V |
 | hysteresis_trimmed_2cell at -40, 27, 85 C | 0.50 to 0.70 V | 0.619, 0.616, 0.614 V | 0.609 to 0.630 V |
 | function_2cell, function_tap_high_2cell, function_tap_low_2cell | 2 edges | 2 | 2 |
 | fall_delay_2cell, 6.4 to 5.0 V in 1 us | at most 20 us | 2.45 us | 1.84 to 2.79 us |
-| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.177 V | 6.177 to 6.251 V |
-| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.045, 6.022, 6.020 V | 5.982 to 6.045 V |
-| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.882 to 6.293 V | |
-| model_agreement_2cell | at most 20 mV | 5.99 mV | 5.70 to 6.43 mV |
+| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.180 V | 6.180 to 6.296 V |
+| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.046, 6.023, 6.021 V | 5.983 to 6.046 V |
+| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.814 to 6.356 V | |
+| model_agreement_2cell | at most 20 mV | 6.02 mV | 5.71 to 6.44 mV |
 | load_step_2cell, crossing_ripple_2cell (own rows), twice the levels, rate, drop and ripple | 2 edges | 2 | 2 |
 
 The ss_cold corner runs at -40 C and ff_hot at 85 C. The trimmed rows take
@@ -180,8 +179,7 @@ doc/curves_tt.png` after a signoff run.
 ## Layout
 
 `signoff run signoff/ascul_core.toml` (2026-12-25) finds no drc error and an
-lvs match in each drawn cell, and holds each block alone to a row of its own.
-The bias-good detector is not drawn yet.
+lvs match in each of the six leaves, and holds each block alone to a row of its own.
 
 | Cell | Area | Wiring capacitance | Block row, five corners |
 |---|---|---|---|
@@ -190,12 +188,15 @@ The bias-good detector is not drawn yet.
 | ascul_prereg | 4048 um2 | 230.8 fF | VREG 2.014 to 2.415 V (1.8 to 2.5) |
 | ascul_divider | 24674 um2 | 1515.8 fF | VBAT/TRIP at code 16, 2.7801 to 2.7805 (2.766 to 2.796); SENSE/TRIP of the two-cell strap, 5.5884 to 5.5894 (5.578 to 5.609) |
 | ascul_trip | 3003 um2 | 208.5 fF | switching point less NBIAS, +2.3 to +3.6 mV (-8 to +13) |
+| ascul_bgood | 8194 um2 | 844.8 fF | release on a VREG ramp, 1.395 to 2.018 V (1.25 to 2.10); each sink over the reference, 0.0313 to 0.0335 (0.028 to 0.036); 0.235 uA at tt (0.10 to 0.25) |
 
 ![ascul_bias](doc/layout_ascul_bias.png) ![ascul_prereg](doc/layout_ascul_prereg.png)
 
 ![ascul_divider](doc/layout_ascul_divider.png)
 
 ![ascul_startup](doc/layout_ascul_startup.png) ![ascul_trip](doc/layout_ascul_trip.png)
+
+![ascul_bgood](doc/layout_ascul_bgood.png)
 
 ![ascul_trim_search, routed](doc/layout_ascul_trim_search.png)
 
