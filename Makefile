@@ -15,23 +15,30 @@ SHARE_CORNERS := ss_cold ff_hot sf fs
 
 all: typical
 
-# Every bench of the whole circuit at the typical corner. A bench whose row is
-# missed still lets the others run, and make fails at the end.
+# Every bench of the whole circuit at the typical corner, on the nominal part
+# only: the 30 mismatch samples of the mismatch rows are left to make test
+# (--samples 0). A bench whose row is missed still lets the others run, and
+# make fails at the end.
 # The bias study takes operating points, and with the extracted divider the
 # operating point fails (gmin stepping gives up and a res_xhigh_po expression
 # overflows), so it runs on the schematic, as the design notes record it.
 typical: layout
 	@status=0; for bench in $(TYPICAL_BENCHES); do \
-		signoff sim signoff/ascul.toml $$bench --corner tt || status=1; \
+		signoff sim signoff/ascul.toml $$bench --corner tt --samples 0 || status=1; \
 	done; \
-	signoff sim signoff/ascul.toml bias --corner tt --schematic || status=1; \
+	signoff sim signoff/ascul.toml bias --corner tt --schematic --samples 0 || status=1; \
 	exit $$status
 
 # The benches simulate the divider from build/reduced, where each chain of
-# units in Magic's extraction is one device.
+# units in Magic's extraction is one device; the tops' flat extractions are
+# reduced the same way, and their LEF abstracts go to build/lef.
 layout: gds
 	signoff extract signoff/ascul_core.toml ascul_divider
 	$(PYTHON) scripts/reduce_divider.py build/extracted/ascul_divider.spice build/reduced/ascul_divider.spice
+	signoff extract signoff/extract/ascul_tops.toml ascul_uvlo ascul_uvlo2
+	$(PYTHON) scripts/reduce_divider.py build/extracted/ascul_uvlo.spice build/reduced/ascul_uvlo.spice
+	$(PYTHON) scripts/reduce_divider.py build/extracted/ascul_uvlo2.spice build/reduced/ascul_uvlo2.spice
+	$(PYTHON_EXE) scripts/write_lef.py
 
 # Drawing alone, for a build that must go on where lvs fails (the layout fault),
 # because signoff extract refuses such a layout.

@@ -151,6 +151,60 @@ ascul_bgood   8194 um2  844.8 fF           release on a VREG ramp, 2.018 V at ss
 .. image:: layout_ascul_trip.png
 .. image:: layout_ascul_bgood.png
 
+Integration
+-----------
+
+Both tops are hard macros of 226.0 x 268.0 um (60568 um2), assembled from
+the six drawn leaves by ``layout/ascul_assembly.py`` and signed off flat by
+``signoff run signoff/ascul_top.toml`` of 2026-12-25: no drc error, an lvs
+match, a LEF abstract that covers every piece of metal, and the untrimmed
+rising threshold at code 16 on the flat extraction within 0.34 to 0.41 mV
+(ascul_uvlo) and 0.66 to 0.81 mV (ascul_uvlo2) of the same reading on the
+extracted leaves at the five corners. Coordinates are from the macro's
+lower left corner.
+
+============== ====== ============================== ========================================
+Pin            Layer  Position (um)                  Function
+============== ====== ============================== ========================================
+VSS            met5   strap x 0 to 226, y 0 to 3     ground, along the bottom edge
+VBAT           met5   strap x 0 to 226, y 264.5      the cell, along the top edge
+                      to 267.5
+OUT            met4   x 170.43 to 171.03, bottom     high when VBAT is good, drives 2 pF
+                      edge, 1 um deep
+TRIM0          met4   x 156.485 to 157.085, top edge threshold code, static, VBAT domain
+TRIM1          met4   x 159.485 to 160.085, top edge
+TRIM2          met4   x 162.485 to 163.085, top edge
+TRIM3          met4   x 165.485 to 166.085, top edge
+TRIM4          met4   x 168.485 to 169.085, top edge
+SENSE          met4   x 107.64 to 108.24, top edge   ascul_uvlo2 only: the pack top
+============== ====== ============================== ========================================
+
+Straps inside the macros: ascul_uvlo joins SENSE and the string's top TOP
+to VBAT, RANGE to VSS and the error path's output EA to the pass gate PG;
+ascul_uvlo2 leaves TOP inside, brings SENSE out, takes RANGE to VBAT and
+joins EA to PG.
+
+The LEF abstract of each top, build/lef/ascul_uvlo.lef and
+build/lef/ascul_uvlo2.lef, is written from the drawing by
+``scripts/write_lef.py`` in ``make layout``: CLASS BLOCK, the pins above,
+and local interconnect and first to fourth metal as obstructions over the
+whole macro, with a window on each fourth-metal pin. Fifth metal carries
+only the supply straps, and the LEF obstructs it over the divider and the
+trip stage, x = 101 to 222.7 um and y = 6 to 258.8 um, which takes in TRIP.
+
+Do not route over the macro. Above all keep clear of TRIP, a 2.4 Mohm node
+that runs as a fourth-metal wire at x = 103.94 um from y = 17 to 72 um, and of
+the divider, x = 101 to 222.7 um and y = 56 to 258.8 um, whose nodes are as
+high in impedance; a wire that swings over them couples straight into the
+threshold.
+
+Budget 3.10 uA from VBAT at 3.6 V, tt, 27 C (quiescent, in the run of the
+Specification section), at most 8 uA by the specification. In two-cell use
+SENSE draws the divider's current besides, 1.60 uA at 7.2 V at tt.
+
+.. image:: layout_ascul_uvlo.png
+.. image:: layout_ascul_uvlo2.png
+
 Trim
 ----
 

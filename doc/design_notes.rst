@@ -750,6 +750,86 @@ fall, code 31                +0.00 mV      -0.10 mV
 ramp release                 -0.0081 us    -0.0128 us
 ============================ ============= =============
 
+The tops as macros
+------------------
+
+``layout/ascul_assembly.py`` places the six drawn leaves and draws every
+wire between them into ascul_core, and ``layout/ascul_uvlo.py`` and
+``layout/ascul_uvlo2.py`` each put that core in a top with its straps, its
+supply straps and its pins (``make layout``). Nothing routes: every wire's
+path is written out in the assembly. The leaves use no metal above the
+third, so the assembly runs third metal along two channels that hold no
+cell and fourth metal from each port to its channel over the cells, and the
+two meet only through a via: channel A, between the bottom row and the cells
+above it (y = 40.3 to 56 um), holds one horizontal track a net at a 1 um
+pitch, and channel V, 10.8 um wide between ascul_startup and the divider,
+one vertical trunk a net.
+
+Floorplan, 226 x 268 um (60568 um2, of which the leaves fill 44040 um2):
+the bias core and the trip stage share the bottom row, both unrotated; the
+divider stands over the trip stage with its TRIP, RANGE and HYST ports at
+its foot; the pre-regulator, the detector and the start-up fill the left
+column, the last two turned by 270 degrees so that their ports face channel
+V. The trip NMOS XM2 lies 108.1 um to the right of the bias's diode unit XMB
+and 10.5 um lower, and the trip stage's mirror copy XM1 113.1 um to the
+right of the bias's PMOS mirror and 11 um lower, each in its partner's
+orientation. The kit models no gradient, so this distance moves no simulated
+figure; it is what a process gradient would act on.
+
+TRIP runs as one fourth-metal wire of 55 um, straight down from the
+divider's tap to a via stack in the 10 um gap beside the trip stage, where
+the trip stage's first-metal port runs out to meet it. HYST leaves the trip
+stage's left edge in the same gap, takes channel A's lowest track, under
+every other track, and rises to the divider's switch gate at its foot. No
+wire that swings to VBAT crosses either: OUT leaves the trip stage straight
+down to the macro's bottom edge, and the trip stage's VBAT leaves to the
+right under channel A and rises along the macro's right edge. The wires that
+cross TRIP are the tracks of VREG, NBIAS, PBIAS, BGOK and BGB, and in
+ascul_uvlo RANGE's, which stand still once the part is up.
+
+Supplies: VSS and VBAT are fifth-metal straps 3 um wide along the bottom and
+the top edge. VSS reaches the left column and the bias core through a
+0.6 um fourth-metal wire down the left edge, the divider through one in the
+gap and the trip stage straight down. The trip stage's VBAT, which carries
+the buffer's edge into the 2 pF load, runs 62 um of 0.3 um fourth metal and
+226 um of 0.6 um, about 27 ohm at 0.047 ohm a square (a hand count, not
+extracted: parasitics are capacitance only). Were the 2 pF charged by 3.6 V
+in 50 ns, its 0.14 mA would drop about 4 mV across it.
+
+Straps: ascul_uvlo joins SENSE and TOP with a via where the divider's SENSE
+line crosses its TOP line, and takes both to the VBAT strap; RANGE goes to
+the VSS wire in the gap, and EA to PG by a fourth-metal leg over the
+pre-regulator. ascul_uvlo2 brings SENSE out to a pin on the top edge, takes
+RANGE onto the trip stage's VBAT wire and has the same EA to PG leg. Pins
+are fourth metal, 0.6 um wide and 1 um deep at the edge: OUT at the bottom,
+TRIM0 to TRIM4 at a 3 um pitch and SENSE at the top; VBAT and VSS are the
+straps. ``scripts/write_lef.py`` writes each top's LEF abstract to build/lef
+from the drawing: the pins, and local interconnect and first to fourth metal
+as obstructions over the whole macro, with a window 0.3 um either side of
+each fourth-metal pin, and fifth metal as one over the divider and the trip
+stage, which takes in TRIP.
+
+signoff/ascul_top.toml judges the tops: drc, lvs and the LEF on each flat
+top, and one row on each, the untrimmed rising threshold at code 16 on its
+flat extraction (divider reduced as for the leaf), beside the same reading on
+the core built from the six extracted leaves. From ``signoff run
+signoff/ascul_top.toml`` of 2026-12-25:
+
+========= ============= ============= ======= ================ ================ =======
+Corner    ascul_uvlo    leaves        Gap     ascul_uvlo2      leaves           Gap
+========= ============= ============= ======= ================ ================ =======
+tt        3.0105 V      3.0109 V      0.39 mV 6.0584 V         6.0592 V         0.76 mV
+ss_cold   3.0697 V      3.0700 V      0.34 mV 6.1790 V         6.1797 V         0.66 mV
+ff_hot    3.0139 V      3.0143 V      0.41 mV 6.0643 V         6.0651 V         0.81 mV
+sf        2.8582 V      2.8586 V      0.39 mV 5.7511 V         5.7519 V         0.76 mV
+fs        3.1629 V      3.1633 V      0.39 mV 6.3661 V         6.3668 V         0.76 mV
+========= ============= ============= ======= ================ ================ =======
+
+The flat tops read lower than the leaves by 0.3 to 0.8 mV, against the 5 mV
+held as a row: the wiring between the leaves adds 231 fF to the 2988 fF
+inside them (3219 fF flat, before the reduction). The planted fault ``tests/faults/top_strap_open.patch`` leaves
+the EA to PG leg 1 um short of EA, and lvs fails on both tops.
+
 Trim search
 -----------
 

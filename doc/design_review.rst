@@ -437,9 +437,15 @@ by hand. "Now" figures are from ``signoff run signoff/ascul.toml`` of
      - Listing drawn tops in ascul.toml would put their flat extraction,
        with Magic's whole divider, under every deck.
      - high
-     - The tops get a configuration of their own when they are assembled;
-       ascul.toml lists only the six leaves.
-     - Not built yet: the tops are the next step of the drawing.
+     - The tops get a configuration of their own, signoff/ascul_top.toml,
+       with each top's schematic as its own file with ascul_core's and the
+       leaves', the divider reduction applied to its flat extraction, drc,
+       lvs, the LEF, and one row on each flat top beside the same reading on
+       the extracted leaves; ascul.toml lists only the six leaves.
+     - ``signoff run signoff/ascul_top.toml`` of 2026-12-25: SIGNOFF PASS in
+       about 1.5 minutes; the flat tops read 0.34 to 0.41 mV (one cell) and
+       0.66 to 0.81 mV (two cells) below the extracted leaves at the five
+       corners, and the open EA to PG strap fails lvs on both tops
    * - R26
      - Scaling the detector's NMOS by width moves them into another model
        bin with another threshold and twice the mismatch.

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 # one module a cell, each with draw(layout); a cell whose module is missing is skipped
-CELLS = ["ascul_startup", "ascul_bias", "ascul_prereg", "ascul_divider", "ascul_trip", "ascul_bgood"]
+CELLS = ["ascul_startup", "ascul_bias", "ascul_prereg", "ascul_divider", "ascul_trip", "ascul_bgood", "ascul_uvlo", "ascul_uvlo2"]
 
 
 def main():

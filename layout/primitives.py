@@ -10,6 +10,7 @@ LAYERS = {
     "hvi": (75, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "urpm": (79, 20),
     "npc": (95, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
 LABEL_PURPOSE = 5
 
@@ -54,16 +55,31 @@ def grow(box, by, by_y=None):
     return (box[0] - by, box[1] - by_y, box[2] + by, box[3] + by_y)
 
 
+def via(canvas, x, y, cut, pads):
+    """A square cut of half-size cut[1] on layer cut[0], with a square pad of
+    its own half-size on each metal of pads."""
+    layer, half = cut
+    canvas.box(layer, x - half, y - half, x + half, y + half)
+    for metal, pad in pads:
+        canvas.box(metal, x - pad, y - pad, x + pad, y + pad)
+
+
 def via1(canvas, x, y):
-    canvas.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    canvas.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    canvas.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    via(canvas, x, y, ("via1", 0.075), [("met1", 0.16), ("met2", 0.16)])
 
 
 def via2(canvas, x, y):
-    canvas.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    canvas.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    canvas.box("met3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    via(canvas, x, y, ("via2", 0.1), [("met2", 0.185), ("met3", 0.185)])
+
+
+def via3(canvas, x, y):
+    """Third to fourth metal, with 0.4 um pads that sit on the wires either side."""
+    via(canvas, x, y, ("via3", 0.1), [("met3", 0.2), ("met4", 0.2)])
+
+
+def via4(canvas, x, y):
+    """Fourth to fifth metal."""
+    via(canvas, x, y, ("via4", 0.4), [("met4", 0.6), ("met5", 0.8)])
 
 
 def wire(canvas, layer, x1, y1, x2, y2, width=0.3):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["ascul_startup", "ascul_bias", "ascul_prereg", "ascul_divider", "ascul_trip", "ascul_bgood"]
+CELLS = ["ascul_startup", "ascul_bias", "ascul_prereg", "ascul_divider", "ascul_trip", "ascul_bgood", "ascul_uvlo", "ascul_uvlo2"]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 

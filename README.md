@@ -39,6 +39,31 @@ VBAT ─┬────────────┬──────────
  ascul_uvlo2 (two cells): VBAT = tap between the cells, SENSE = pack top, TOP inside, RANGE = VBAT
 ```
 
+Both tops are hard macros of 226 x 268 um with the same floorplan and pins
+(datasheet, Integration); the pins sit on the top and bottom edges:
+
+```
+               SENSE (ascul_uvlo2)       TRIM0..TRIM4
+ y 268 ──────────┬───────────────────────┬┬┬┬┬────────────┐  met4 pins
+ VBAT strap, met5, y 264.5 to 267.5                       │
+   ┌───────────┐          ┌─────────────────────────────┐ │
+   │ ascul_    │          │ ascul_divider               │ │
+   │ bgood     │ channel  │                             │ │
+   │           │    V     │                             │ │
+   │           ├───────┐  │                             │ │
+   │           │ start-│  │                             │ │
+   └───────────┤ up    │  │                             │ │
+               └───────┘  │                             │ │
+   ┌─────────────────┐    │                             │ │
+   │ ascul_prereg    │    └─TRIP──RANGE───────────HYST──┘ │
+   └─────────────────┘      channel A                     │
+   ┌─────────────────┐    ┌─────────────────┐             │
+   │ ascul_bias      │    │ ascul_trip      │             │
+   └─────────────────┘    └────────┬────────┘             │
+ VSS strap, met5, y 0 to 3         │                      │
+ y 0 ──────────────────────────────OUT, met4 pin at x 170.7
+```
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -63,18 +88,18 @@ ascul_uvlo2 has the same TRIM pins, and these:
 |---|---|
 | logic/ | the trim search RTL (ascul_trim_search.sv), its self-checking Icarus testbench, and the stock OpenROAD flow's config, constraints and script (flow.py) |
 | circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG), ascul_uvlo and ascul_uvlo2 (two cells) |
-| layout/ | one klayout.db file a drawn cell (ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_trip), their shared primitives (primitives.py), and ascul_layout.py, which draws them all into build/gds/ |
+| layout/ | one klayout.db file a drawn cell (ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood, ascul_trip, and the tops ascul_uvlo and ascul_uvlo2), their shared primitives (primitives.py), the assembly of the six leaves and their wiring that both tops place (ascul_assembly.py), and ascul_layout.py, which draws them all into build/gds/ |
 | benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the slow crossings with a load step and with ripple (crossing.py), the detector's margins on the schematic (detector.sp), the two-cell triangles (triangle.py) and device voltages (stress.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py); the command benches take `--cells 2` for the two-cell part |
 | model/ | the threshold model (threshold.py), the divider equation for both ranges, the error budget's sums, the production trim function, and the trim search's levels and expected outcome (search.py) |
-| scripts/ | the divider reduction, the full-against-reduced comparison, the recorders of the false-solution test cases, the two-cell share of parts in reach (share_2cell.py) and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py, plot_flow.py) |
+| scripts/ | the divider reduction, the tops' LEF writer (write_lef.py), the full-against-reduced comparison, the recorders of the false-solution test cases, the two-cell share of parts in reach (share_2cell.py) and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py, plot_flow.py) |
 | signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget, the datasheet's curves, the two-cell mismatch runs and the two-cell device voltages |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, design notes, the design review table and the plots |
 
 ## Use
 
-    make                  # every bench of the whole circuit at the typical corner, with its figures
-    make layout           # draw the six leaf cells, extract the divider and reduce it (needs $PYTHON_EXE with klayout)
+    make                  # every bench of the whole circuit at the typical corner on the nominal part, with its figures (mismatch samples are left to make test)
+    make layout           # draw the six leaf cells and both tops, extract the divider and the tops and reduce them, write the tops' LEF to build/lef (needs $PYTHON_EXE with klayout)
     make logic            # the trim search's Icarus testbench alone
     make flow             # the trim search through the stock OpenROAD flow, then the routed block's view in doc/
     make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
@@ -189,6 +214,18 @@ lvs match in each of the six leaves, and holds each block alone to a row of its 
 | ascul_divider | 24674 um2 | 1515.8 fF | VBAT/TRIP at code 16, 2.7801 to 2.7805 (2.766 to 2.796); SENSE/TRIP of the two-cell strap, 5.5884 to 5.5894 (5.578 to 5.609) |
 | ascul_trip | 3003 um2 | 208.5 fF | switching point less NBIAS, +2.3 to +3.6 mV (-8 to +13) |
 | ascul_bgood | 8194 um2 | 844.8 fF | release on a VREG ramp, 1.395 to 2.018 V (1.25 to 2.10); each sink over the reference, 0.0313 to 0.0335 (0.028 to 0.036); 0.235 uA at tt (0.10 to 0.25) |
+| ascul_uvlo | 60568 um2 (226 x 268 um) | 3081.4 fF | flat top's rising threshold at code 16, 2.858 to 3.163 V (2.55 to 3.45), 0.34 to 0.41 mV from the extracted leaves (at most 5) |
+| ascul_uvlo2 | 60568 um2 (226 x 268 um) | 3146.9 fF | the same on SENSE, 5.751 to 6.366 V (5.5361 to 6.5889), 0.66 to 0.81 mV from the extracted leaves (at most 5) |
+
+The two tops are assembled from the six drawn leaves with the wiring between
+them, their straps and their pins, and `signoff run signoff/ascul_top.toml`
+(2026-12-25) judges them flat: no drc error, an lvs match, a LEF abstract
+(build/lef/, written by scripts/write_lef.py in `make layout`) that covers all
+their metal, the rows above at the five corners, and the planted assembly
+fault (an open strap from EA to PG) caught by lvs. They are never listed in
+signoff/ascul.toml, whose rows run on the extracted leaves. The wiring
+capacitance of a top is that of its flat extraction with the divider's
+chains merged, as the benches simulate it (3219 and 3234 fF before).
 
 ![ascul_bias](doc/layout_ascul_bias.png) ![ascul_prereg](doc/layout_ascul_prereg.png)
 
@@ -197,6 +234,8 @@ lvs match in each of the six leaves, and holds each block alone to a row of its 
 ![ascul_startup](doc/layout_ascul_startup.png) ![ascul_trip](doc/layout_ascul_trip.png)
 
 ![ascul_bgood](doc/layout_ascul_bgood.png)
+
+![ascul_uvlo](doc/layout_ascul_uvlo.png) ![ascul_uvlo2](doc/layout_ascul_uvlo2.png)
 
 ![ascul_trim_search, routed](doc/layout_ascul_trim_search.png)
 
