@@ -17,16 +17,23 @@ all: typical
 
 # Every bench of the whole circuit at the typical corner, on the nominal part
 # only: the 30 mismatch samples of the mismatch rows are left to make test
-# (--samples 0). A bench whose row is missed still lets the others run, and
-# make fails at the end.
+# (--samples 0). JOBS benches run at a time, each ngspice on one thread, and
+# each bench's output is printed in turn once all have run. A bench whose row
+# is missed still lets the others run, and make fails at the end.
 # The bias study takes operating points, and with the extracted divider the
 # operating point fails (gmin stepping gives up and a res_xhigh_po expression
 # overflows), so it runs on the schematic, as the design notes record it.
+JOBS ?= $(shell nproc)
 typical: layout
-	@status=0; for bench in $(TYPICAL_BENCHES); do \
-		signoff sim signoff/ascul.toml $$bench --corner tt --samples 0 || status=1; \
+	@mkdir -p build/typical; status=0; \
+	printf '%s\n' $(TYPICAL_BENCHES) bias | xargs -P $(JOBS) -I{} sh -c \
+		'if [ {} = bias ]; then where=--schematic; else where=; fi; \
+		signoff sim signoff/ascul.toml {} --corner tt --samples 0 $$where > build/typical/{}.log 2>&1 \
+			|| echo "{}: a row missed or the bench failed" >> build/typical/{}.log' ; \
+	for bench in $(TYPICAL_BENCHES) bias; do \
+		cat build/typical/$$bench.log; \
+		if grep -q "a row missed or the bench failed" build/typical/$$bench.log; then status=1; fi; \
 	done; \
-	signoff sim signoff/ascul.toml bias --corner tt --schematic --samples 0 || status=1; \
 	exit $$status
 
 # The benches simulate the divider from build/reduced, where each chain of

@@ -626,6 +626,18 @@ it must, and the trimmed rows print their failing stand-ins. This is the
 reach that the two-cell range gives up to keep every device on 5 V (Two-cell
 range below), a figure and not a fault.
 
+``make crossings`` ran again on 2026-12-25 with all six leaves extracted,
+the quarter-current detector and the decision that drives its hysteresis
+switch, and with the slow-crossing benches added (results in
+build/crossings/summary.txt, beside the margins and mismatch-crossing runs).
+Every one-cell row was met at the four crossings: the trimmed rise at
+2.936 to 3.064 V over the three temperatures, the hysteresis at 0.303 to
+0.344 V (ff with high resistors, -40 C, 6 mV under the row's 0.35 V), the
+ramp held low to 3.003 V or more, two output edges on the function triangle,
+and two edges on load_step and crossing_ripple and on their two-cell rows at
+every crossing. The two-cell trim rows at ss with low resistors, -40 C,
+print their failing stand-ins as before, out of reach.
+
 Drawn core
 ----------
 
@@ -1456,3 +1468,21 @@ Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11
   tracks and a dummy track in every row, more than a 17 um body holds. Tracks
   are numbered per row, at a 0.7 um pitch, and no row needs more than 10.
+
+Extraction of a top returned the reduced netlist
+  ``signoff extract`` of a cell whose configuration names an ``extracted``
+  netlist writes that netlist, not Magic's, so extracting the tops with
+  signoff/ascul_top.toml handed scripts/reduce_divider.py its own output (13
+  units, nothing to merge), and on a fresh clone there would be nothing to
+  hand. ``make layout`` extracts the tops with signoff/extract/ascul_tops.toml,
+  which names no extracted netlist, and reduces Magic's.
+
+The first assembly's drc and LEF misses
+  The divider's VSS drop sat on the divider's own via on its VSS rail, and
+  the two cuts merged into one too long (via.1a_b): the drop moved 1 um
+  right. OUT's 0.6 um wire ended 0.2 um from the trip stage's VBAT wire
+  (met4.2): the VBAT wire runs 0.3 um wide there. The first LEF left local
+  interconnect out of its obstructions, and took the VSS strap's pin from
+  the smallest shape under its label, a via pad, leaving the strap outside
+  every PIN: local interconnect is obstructed now, and a strap's pin is the
+  merged strap.

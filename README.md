@@ -137,8 +137,8 @@ alone and co-simulated with that netlist through ngspice's d_cosim. The run
 ended SIGNOFF PASS, with every locked row and every row of our own met.
 All three planted faults (tests/faults/: two in the
 circuit, each patching the schematic and the drawing, one in the logic) were
-caught, as was the layout fault of
-signoff/ascul_core.toml. The rows with the suffix _2cell are our own, for
+caught, as were the layout fault of signoff/ascul_core.toml and the
+assembly fault of signoff/ascul_top.toml. The rows with the suffix _2cell are our own, for
 ascul_uvlo2, with SENSE swept and the tap at half of it.
 
 | Row | Limit | tt | All five corners |
