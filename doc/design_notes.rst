@@ -1486,3 +1486,17 @@ The first assembly's drc and LEF misses
   the smallest shape under its label, a via pad, leaving the strap outside
   every PIN: local interconnect is obstructed now, and a strap's pin is the
   merged strap.
+
+A false solution on one mismatch sample of the load-step crossing
+  ``make mismatch-crossing`` of 2026-12-25 (30 samples at tt, ss_cold and
+  ff_hot, -40 and 85 C) gave two output edges on the load-step and the
+  ripple crossings on 179 of 180 runs. At tt, -40 C, sample 7, read as
+  waveforms: at 776.03 us of the load-step run, with VBAT falling slowly at
+  2.774 V, OUT high and nothing switching, TRIP jumped from 1.117 V to
+  -2.92 V in one time step, OUT fell, and TRIP settled at 0.164 V with VBAT
+  at 2.82 V, a false solution of the divider's res_xhigh_po units that no
+  part can reach; the bench refused it. The same deck with a 0.5 us time
+  step instead of 1 us gives two edges, rising at 3.051 V and falling at
+  2.771 V, and TRIP stays between -2 mV and 1.27 V. The bench keeps 1 us,
+  and the sample stays on the pending list.
+
