@@ -113,6 +113,12 @@ ascul_uvlo2 has the same TRIM pins, and these:
     make budget           # outside CI: the threshold error budget and the noise estimate at tt
     make datasheet-curves # outside CI: the rate and Iq sweeps, then the datasheet's plots from the last signoff run
 
+`make` on a fresh clone took 3 min 20 s on 8 cores (2026-12-25): it draws
+the cells, extracts the divider and the tops, and runs every bench of the
+whole circuit at tt on the nominal part, eight at a time, each ngspice on one
+thread (`JOBS=N` sets how many). The 30 mismatch samples of the mismatch rows
+are left to `make test`.
+
 The project needs the sign-off command `signoff` on PATH, with ngspice 45
 (with its Icarus bridge for d_cosim), Icarus Verilog, Yosys, OpenROAD with
 its flow in FLOW_HOME, Magic, Netgen, KLayout and the SKY130 PDK under
@@ -246,11 +252,12 @@ and the routed trim search's by `make flow`.
 
 `.ci/run` installs the Python packages into a virtual environment in
 build/venv, checks that the chip machine's tools are on PATH, and runs
-`make test`. One whole pass from a fresh clone with no HOME took 27 min 32 s
-on 8 cores (2026-12-25), while other simulations shared the machine, and
-ended with SIGNOFF OPEN for ascul, every locked row met and hold_mismatch
-the one row listed, and SIGNOFF PASS for ascul_core. The slow-crossing
+`make test`. One whole pass from a fresh clone with no HOME took 24 min 41 s
+on 8 cores (2026-12-25, commit "Pending list and design notes: a false
+solution on one of 180 mismatch runs of the load-step crossing") and ended
+with SIGNOFF PASS for ascul, ascul_core and ascul_top. The slow-crossing
 benches and the two-cell benches run at all five corners. What is not built
-yet, and every row not met, is listed in signoff/pending, which `make test`
-prints at the end: the quarter-current detector, the detector's drawing, the
-two tops, and hold_mismatch at ss_cold, -40 C.
+yet, and every figure not met, is listed in signoff/pending, which `make
+test` prints at the end: the detector's release at ss_cold, -40 C, 27 mV
+above the 2.0 V that the plan gives, and one mismatch run of the load-step
+crossing, outside CI, that ended on a false solution.
