@@ -25,12 +25,13 @@ all: typical
 # overflows), so it runs on the schematic, as the design notes record it.
 JOBS ?= $(shell nproc)
 typical: layout
-	@mkdir -p build/typical; status=0; \
+	@rm -rf build/typical; mkdir -p build/typical; status=0; \
 	printf '%s\n' $(TYPICAL_BENCHES) bias | xargs -P $(JOBS) -I{} sh -c \
 		'if [ {} = bias ]; then where=--schematic; else where=; fi; \
 		signoff sim signoff/ascul.toml {} --corner tt --samples 0 $$where > build/typical/{}.log 2>&1 \
 			|| echo "{}: a row missed or the bench failed" >> build/typical/{}.log' ; \
 	for bench in $(TYPICAL_BENCHES) bias; do \
+		if [ ! -s build/typical/$$bench.log ]; then echo "$$bench: never ran"; status=1; continue; fi; \
 		cat build/typical/$$bench.log; \
 		if grep -q "a row missed or the bench failed" build/typical/$$bench.log; then status=1; fi; \
 	done; \

@@ -54,22 +54,30 @@ PLACE = {
     "ascul_startup": (3, 61.0, 114.7),
 }
 
+# the leaves' extent, with the left VSS wire 0.8 um in from the left edge,
+# the right VBAT wire 1.5 um in from the right edge, and the straps
 WIDTH = 226.0
 HEIGHT = 268.0
+# Fifth-metal straps 3 um wide: above the 1.6 um that the kit asks, with room
+# for a 1.6 um via pad, and far from limiting the buffer's edge current
+# (design notes, The tops as macros).
 VSS_STRAP = (0.0, 3.0)
 VBAT_STRAP = (264.5, 267.5)
 
-# channel A: one third-metal track a net, HYST lowest
+# channel A: one third-metal track a net, HYST lowest so that no other track
+# lies between the trip stage and it; a 1 um pitch leaves 0.65 um between a
+# 0.4 um via pad and the next 0.3 um track, over the 0.3 um the kit asks
 TRACK = {"HYST": 41.5, "BGB": 42.5, "VREG": 43.5, "NBIAS": 44.5, "PBIAS": 45.5, "BGOK": 46.5, "RANGE": 47.5}
-# channel V: one third-metal trunk a net, between ascul_startup and ascul_divider
+# channel V: one third-metal trunk a net, at the same pitch, between
+# ascul_startup (right edge 90.2 um) and ascul_divider (left edge 101 um)
 TRUNK = {"EA": 91.5, "VBAT": 92.5, "VREG": 93.5, "NBIAS": 94.5, "PBIAS": 95.5, "BGOK": 96.5, "BGB": 97.5}
-CHANNEL_V_FOOT = 56.0
+CHANNEL_V_FOOT = 56.0  # the foot of the left column and of the divider
 # fourth-metal verticals of their own
-VSS_LEFT = 0.8
-VSS_GAP = 102.6
-TRIP_X = 103.94
-HYST_X = 108.2
-VBAT_RIGHT = 224.5
+VSS_LEFT = 0.8  # left of every leaf
+VSS_GAP = 102.6  # 1 um clear of the divider's own via at the end of its VSS rail
+TRIP_X = 103.94  # under the divider's TRIP port, in the gap beside the trip stage
+HYST_X = 108.2  # in the same gap, 4.3 um from TRIP and 1.8 um from the trip stage
+VBAT_RIGHT = 224.5  # 1.8 um right of the divider
 LAYER_OF = {68: "met1", 69: "met2", 70: "met3"}
 
 
@@ -187,7 +195,10 @@ def assemble(layout):
 
     # VSS: a fourth-metal wire down the left edge takes the left column and
     # the bias core, one in the gap takes the divider, and the trip stage
-    # drops straight to the strap
+    # drops straight to the strap. Supply wires and the pins' wires are
+    # 0.6 um, twice the kit's least width, so that a pin's wire is as wide as
+    # the pin and a supply wire carries the buffer's edge (design notes, The
+    # tops as macros); signal wires are the kit's 0.3 um.
     for item, net_layer in ((prereg, "met3"), (bgood, "met3"), (startup, "met1")):
         x, y = rise(item, "VSS", net_layer)
         path(canvas, "met4", [(x, y), (VSS_LEFT, y)])
@@ -208,6 +219,7 @@ def assemble(layout):
     # VBAT: the trip stage's leaves to the right under channel A and rises
     # along the right edge; the left column's trunk rises in channel V
     x, y = rise(trip, "VBAT")
+    # 0.3 um where it passes OUT's port, 0.45 um above OUT's via pad
     wire(canvas, "met4", x, y, VBAT_RIGHT, y)
     wire(canvas, "met4", VBAT_RIGHT, y, VBAT_RIGHT, sum(VBAT_STRAP) / 2, 0.6)
     via3(canvas, TRUNK["VBAT"], sum(VBAT_STRAP) / 2)
