@@ -200,7 +200,8 @@ threshold.
 
 Budget 3.10 uA from VBAT at 3.6 V, tt, 27 C (quiescent, in the run of the
 Specification section), at most 8 uA by the specification. In two-cell use
-SENSE draws the divider's current besides, 1.60 uA at 7.2 V at tt.
+SENSE draws the divider's current besides, 1.60 uA at 7.2 V at tt (the
+block_divider bench of ``signoff run signoff/ascul_core.toml``, 2026-12-25).
 
 .. image:: layout_ascul_uvlo.png
 .. image:: layout_ascul_uvlo2.png
