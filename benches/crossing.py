@@ -85,7 +85,10 @@ def main():
     # The drop follows OUT through a source in series with the cell.
     drop = (f"VSUP VSUP VDROP {uvlo.pwl(points)}\n"
             f"BDROP VDROP 0 V=-{DROP_V * scale:g}*(0.5+0.5*tanh((v(out)-v(vbat)/2)/0.05))\n{pins}")
-    edges, inside, (rise, fall) = count("load_step", points, segments, drop, 1e-6, temp)
+    # With a 1 us step one of 180 mismatch runs (tt, -40 C) jumped TRIP to a
+    # false solution of the divider's res_xhigh_po bodies (design notes,
+    # Failures and fixes).
+    edges, inside, (rise, fall) = count("load_step", points, segments, drop, 0.5e-6, temp)
     print(f"load_step_edges = {edges if inside else 0}")
     uvlo.report("load_step_rise_v", rise, missing=0.0)
     uvlo.report("load_step_fall_v", fall, missing=0.0)

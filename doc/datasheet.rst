@@ -116,7 +116,10 @@ The two mismatch rows of our own run the function triangle on 30 samples at
 tt, ss_cold and ff_hot, each at -40 and 85 C. OUT and BGOK each switch
 exactly twice on every one of the 180 runs. The load_step and crossing_ripple rows cross
 each threshold at 0.4 V/ms, once with VBAT 50 mV lower while OUT is high and
-once with 50 mV of ripple at 100 kHz at four phases. The model's rows come from
+once with 50 mV of ripple at 100 kHz at four phases. Outside CI, ``make
+mismatch-crossing`` of 2026-12-25 ran both crossings on 30 mismatch samples at
+tt, ss_cold and ff_hot, each at -40 and 85 C: two edges on all 180 runs. The
+model's rows come from
 the ``model`` bench, which compares ``model/threshold.py`` on block curves
 with the quasi-static thresholds of the whole circuit taken to zero rate.
 The search rows take the code that the trim search logic finds at 27 C in a

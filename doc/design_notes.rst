@@ -636,7 +636,11 @@ Every one-cell row was met at the four crossings: the trimmed rise at
 ramp held low to 3.003 V or more, two output edges on the function triangle,
 and two edges on load_step and crossing_ripple and on their two-cell rows at
 every crossing. The two-cell trim rows at ss with low resistors, -40 C,
-print their failing stand-ins as before, out of reach.
+print their failing stand-ins as before, out of reach. Once the load-step run
+took a 0.5 us step, the crossing and crossing_2cell benches ran again at the
+four crossings (``signoff sim signoff/crossings/ascul_crossings.toml BENCH
+--corner CORNER --samples 0``, 2026-12-25): load_step, crossing_ripple and
+their two-cell rows gave two edges at every one.
 
 Drawn core
 ----------
@@ -1454,15 +1458,49 @@ BGOK floated high before the pre-regulator started
 
 The supply check's release above 2.0 V at ss, -40 C
   The plan puts the detector's release below VBAT = 2.0 V at every corner.
-  Three attempts: the full-current detector released at 2.050 V on the
-  release bench; a 78-device chain released at 1.994 V, but once drawn its
-  check held under 1 V at ff, 85 C on the function triangle's 9 V/ms fall,
-  since a weaker chain charges SX more slowly; the landed 58-device chain
-  releases at 2.027 V (release bench on the extracted core, 2026-12-25) and
-  at 1.986 to 2.029 V on 30 samples (``make margins``). The level is two
-  gate voltages, so it falls about 6 mV/K, and the dip to 1 V at ff, 85 C
-  bounds the other end. Every trim code is still measured, since code 0's
-  rising threshold there is 2.521 V. It stays on the pending list.
+  Five attempts, the first three on the chain's length:
+
+  1. The full-current detector released at 2.050 V on the release bench.
+  2. A 78-device chain released at 1.994 V, but once drawn its check held
+     under 1 V at ff, 85 C on the function triangle's 9 V/ms fall, since a
+     weaker chain charges SX more slowly.
+  3. The landed 58-device chain releases at 2.027 V (release bench on the
+     extracted core, 2026-12-25) and at 1.986 to 2.029 V on 30 samples
+     (``make margins``).
+  4. Seven mirror units on SX instead of five, with the landed chain, so
+     that SX charges as fast. On the schematic (detector bench of
+     signoff/margins/ascul_margins.toml at ss_cold and ff_hot, 2026-12-25)
+     the release at ss, -40 C fell by 45 mV to 1.963 V of VBAT (1.973 V on
+     the release bench), but the hold at ff, 85 C fell by 118 mV to
+     VREG = 1.109 V, and on 30 samples to
+     1.066 to 1.149 V (sigma 19 mV, three sigma under the mean at 1.053 V).
+     At ff, 85 C the chain's current and the stack's rise almost alike with
+     VREG, so the level there is the top edge of a narrow window and moves
+     almost three times as far as at ss, -40 C. It was not drawn.
+  5. A pull-up made from I_B in place of the chain: eight W=2 L=16 PMOS in
+     series on PBIAS, an eighth of the detector's copy, and two more for the
+     hysteresis. I_B rises with temperature, so the level drifts less: on
+     the schematic the check let go at VREG = 1.824 V at ss, -40 C and held
+     at 1.231 V at ff, 85 C (detector bench), the release bench read 1.852 V
+     at ss_cold, and function_mismatch, hold_mismatch and
+     gating_fast_edge_mismatch were met on every sample. Drawn (7393 um2,
+     the IP at 3.077 uA), the run of signoff/ascul.toml on the six
+     extracted leaves met every row but gating_fast_edge at ss_cold, where
+     the output rose to 2.850 V after the dip to 1 V. Read as waveforms: at
+     VREG = 1 V at ss, -40 C the core stops, PBIAS follows VREG down to 0 V,
+     and nothing on SX conducts more than a few hundred pA, so SX, coupled to
+     -0.26 V by the fall, stood at 0.08 V when the dip ended. SUPPLYOK
+     stayed high, BGOK never fell, and on the recovery the trip stage
+     decided at VREG = 1.4 V and latched high. The landed circuit in the
+     same run lifts SX to 1.2 V within 2 us of the dip: the charge held on
+     the chain's internal nodes, near VREG before the dip, flows into SX.
+     At ss, -40 C that charge, not the chain's current, catches a dip.
+
+  The chain's level is two gate voltages, so it falls about 6 mV/K; the dip
+  to 1 V at ff, 85 C bounds it from below, and at ss, -40 C only a chain
+  whose nodes hold charge catches the dip. Every trim code is still
+  measured, since code 0's rising threshold there is 2.521 V. The release
+  stays on the pending list with its best figure, 2.027 V.
 
 Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11
@@ -1495,8 +1533,12 @@ A false solution on one mismatch sample of the load-step crossing
   2.774 V, OUT high and nothing switching, TRIP jumped from 1.117 V to
   -2.92 V in one time step, OUT fell, and TRIP settled at 0.164 V with VBAT
   at 2.82 V, a false solution of the divider's res_xhigh_po units that no
-  part can reach; the bench refused it. The same deck with a 0.5 us time
-  step instead of 1 us gives two edges, rising at 3.051 V and falling at
-  2.771 V, and TRIP stays between -2 mV and 1.27 V. The bench keeps 1 us,
-  and the sample stays on the pending list.
+  part can reach; the bench refused it. Fix: the load-step run takes at
+  most 0.5 us a step instead of 1 us, which lengthens that run by about a
+  quarter, a second or two of a crossing bench of about a minute.
+  ``make mismatch-crossing`` again (2026-12-25, 28 min
+  on 8 cores) gave two edges on both crossings on all 180 runs; sample 7
+  reads 3.084 V rising and 2.797 V falling. Figures of 3.051 and 2.771 V
+  given here before for that sample came from the deck run by hand without
+  signoff's start-up file, where VREG stood 65 mV lower, and are withdrawn.
 

@@ -259,5 +259,5 @@ with SIGNOFF PASS for ascul, ascul_core and ascul_top. The slow-crossing
 benches and the two-cell benches run at all five corners. What is not built
 yet, and every figure not met, is listed in signoff/pending, which `make
 test` prints at the end: the detector's release at ss_cold, -40 C, 27 mV
-above the 2.0 V that the plan gives, and one mismatch run of the load-step
-crossing, outside CI, that ended on a false solution.
+above the 2.0 V that the plan gives, after five attempts that the design
+notes record.
