@@ -252,9 +252,10 @@ and the routed trim search's by `make flow`.
 
 `.ci/run` installs the Python packages into a virtual environment in
 build/venv, checks that the chip machine's tools are on PATH, and runs
-`make test`. One whole pass from a fresh clone with no HOME took 24 min 41 s
-on 8 cores (2026-12-25, commit "Pending list and design notes: a false
-solution on one of 180 mismatch runs of the load-step crossing") and ended
+`make test`. One whole pass from a fresh clone with no HOME took 23 min 31 s
+on 8 cores (2026-12-25, commit "Load-step crossing at a 0.5 us step, two
+edges on all 180 mismatch runs; five attempts at the detector's release
+recorded") and ended
 with SIGNOFF PASS for ascul, ascul_core and ascul_top. The slow-crossing
 benches and the two-cell benches run at all five corners. What is not built
 yet, and every figure not met, is listed in signoff/pending, which `make
