@@ -1488,13 +1488,15 @@ The supply check's release above 2.0 V at ss, -40 C
      extracted leaves met every row but gating_fast_edge at ss_cold, where
      the output rose to 2.850 V after the dip to 1 V. Read as waveforms: at
      VREG = 1 V at ss, -40 C the core stops, PBIAS follows VREG down to 0 V,
-     and nothing on SX conducts more than a few hundred pA, so SX, coupled to
-     -0.26 V by the fall, stood at 0.08 V when the dip ended. SUPPLYOK
-     stayed high, BGOK never fell, and on the recovery the trip stage
-     decided at VREG = 1.4 V and latched high. The landed circuit in the
-     same run lifts SX to 1.2 V within 2 us of the dip: the charge held on
-     the chain's internal nodes, near VREG before the dip, flows into SX.
-     At ss, -40 C that charge, not the chain's current, catches a dip.
+     and the pull-up, with 1 V between its gates and VREG, conducts too
+     little: SX, coupled to -0.26 V by the fall, had risen only to 0.08 V when the
+     dip ended. SUPPLYOK stayed high, BGOK never fell, and on the recovery
+     the trip stage decided at VREG = 1.4 V and latched high. The same deck
+     on the landed circuit (its after_dip run at ss_cold, run again under
+     signoff's start-up file with the detector's nets saved) lifts SX to
+     1.2 V within 2 us of the dip: the charge held on the chain's internal
+     nodes, near VREG before the dip, flows into SX. At ss, -40 C that
+     charge, not the chain's current, catches a dip.
 
   The chain's level is two gate voltages, so it falls about 6 mV/K; the dip
   to 1 V at ff, 85 C bounds it from below, and at ss, -40 C only a chain

@@ -259,6 +259,6 @@ recorded") and ended
 with SIGNOFF PASS for ascul, ascul_core and ascul_top. The slow-crossing
 benches and the two-cell benches run at all five corners. What is not built
 yet, and every figure not met, is listed in signoff/pending, which `make
-test` prints at the end: the detector's release at ss_cold, -40 C, 27 mV
-above the 2.0 V that the plan gives, after five attempts that the design
-notes record.
+test` prints at the end: the detector's release at ss_cold, -40 C, 2.027 V
+of VBAT (release bench on the extracted core, 2026-12-25), 27 mV above the
+2.0 V that the plan gives, after five attempts that the design notes record.
