@@ -139,6 +139,29 @@ def average(time, values, t_start, t_stop):
     return float(area / (t_stop - t_start))
 
 
+def peak_while_rising(time, level, values, low, high, after=None):
+    """Highest of values while level climbs from low to high.
+
+    The window opens where level first rises through low after the time
+    after, and closes where it next rises through high; both ends are
+    interpolated. Returns None when level never crosses one of them.
+    """
+    time, level = _series(time, level)
+    time, values = _series(time, values)
+    low, high = _number(low, "low"), _number(high, "high")
+    if not low < high:
+        raise ValueError(f"low ({low:g}) must be below high ({high:g})")
+    start = crossing(time, level, low, "rise", after=after)
+    if start is None:
+        return None
+    stop = crossing(time, level, high, "rise", after=start)
+    if stop is None:
+        return None
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return float(max(np.max(values[inside], initial=-np.inf), *ends))
+
+
 def thresholds(time, vbat, out, after=None, rail=None):
     """Rising and falling thresholds: VBAT where OUT passes half of its rail.
 

@@ -37,20 +37,27 @@ def netlist_without(source, names, target, needed):
     return str(target)
 
 
-def main():
-    part = uvlo.select()
+def use_flat_top(part):
+    """Point the uvlo runs at the flat top alone; returns the netlist and
+    vectors that were in use."""
     env = uvlo.environment()
-    folder = Path(env["SIGNOFF_DIR"])
     netlist = env["SIGNOFF_NETLIST"]
-    top = TOPS[part.cells]
-    temp = uvlo.temperature()
-
     # the flat top: its nets are named as the schematic's, x1/n as x1_n
     flat = {name: vector.replace("xdut.xcore.", "xdut.xcore_") for name, vector in uvlo.VECTORS.items()}
     flat_2cell = {name: vector.replace("xdut.xcore.", "xdut.xcore_") for name, vector in uvlo.VECTORS_2CELL.items()}
-    os.environ["SIGNOFF_NETLIST"] = netlist_without(netlist, LEAVES, folder / "flat_netlist.spice", {top})
-    files, vectors, vectors_2cell = uvlo.TOP_FILES, uvlo.VECTORS, uvlo.VECTORS_2CELL
+    os.environ["SIGNOFF_NETLIST"] = netlist_without(netlist, LEAVES, Path(env["SIGNOFF_DIR"]) / "flat_netlist.spice",
+                                                    {TOPS[part.cells]})
+    saved = netlist, uvlo.TOP_FILES, uvlo.VECTORS, uvlo.VECTORS_2CELL
     uvlo.TOP_FILES, uvlo.VECTORS, uvlo.VECTORS_2CELL = (), flat, flat_2cell
+    return saved
+
+
+def main():
+    part = uvlo.select()
+    folder = Path(uvlo.environment()["SIGNOFF_DIR"])
+    temp = uvlo.temperature()
+
+    netlist, files, vectors, vectors_2cell = use_flat_top(part)
     rise, _, _ = uvlo.untrimmed("flat_top", divider.CODE_MID, temp)
 
     # the core on the leaves, with the tops' schematics

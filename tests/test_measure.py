@@ -129,6 +129,51 @@ def test_mean_bad_window(start, stop):
         average(RAMP_TIME, RAMP_UP, start, stop)
 
 
+# peak on a rising supply
+
+def _return_from_a_dip(pulse_at):
+    """VBAT from 3 V down to 0, held, and back at 1 V/us; OUT is a 2 V pulse
+    at pulse_at, and 0.5 V while VBAT is at the bottom."""
+    time = np.linspace(0.0, 10.0, 10001)
+    vbat = np.interp(time, [0.0, 1.0, 2.0, 3.0, 6.0, 10.0], [3.0, 3.0, 0.0, 0.0, 3.0, 3.0])
+    out = np.where((time > 2.0) & (time < 3.0), 0.5, 0.0)
+    out = out + np.where(np.abs(time - pulse_at) < 0.05, 2.0, 0.0)
+    return time, vbat, out
+
+
+@pytest.mark.parametrize("pulse_at, peak", [(2.5, 0.0), (4.0, 0.0), (4.7, 2.0), (5.5, 2.0), (6.0, 0.0)])
+def test_peak_only_inside_the_window(pulse_at, peak):
+    # the window runs from VBAT = 1.2 V at 4.2 us to 2.8 V at 5.8 us, so a
+    # pulse before or after it is not seen, and the bottom's 0.5 V never is
+    time, vbat, out = _return_from_a_dip(pulse_at)
+    assert measure.peak_while_rising(time, vbat, out, 1.2, 2.8, after=2.5) == pytest.approx(peak, abs=1e-6)
+
+
+def test_peak_reads_a_falling_supply_as_none():
+    assert measure.peak_while_rising(RAMP_TIME, RAMP_DOWN, RAMP_UP, 0.3, 1.1) is None
+
+
+def test_peak_of_a_ramp_at_its_ends():
+    assert measure.peak_while_rising(RAMP_TIME, RAMP_UP, RAMP_UP / 2, 0.3, 1.1) == pytest.approx(0.55)
+    assert measure.peak_while_rising(RAMP_TIME, RAMP_UP, RAMP_DOWN, 0.3, 1.1) == pytest.approx(1.7)
+
+
+def test_peak_without_the_top_is_none():
+    assert measure.peak_while_rising(RAMP_TIME, RAMP_UP, RAMP_UP, 1.2, 2.5) is None
+
+
+@pytest.mark.parametrize("low, high", [(2.8, 1.2), (1.2, 1.2), (1.2, math.nan)])
+def test_peak_needs_an_ordered_window(low, high):
+    time, vbat, out = _return_from_a_dip(4.7)
+    with pytest.raises(ValueError):
+        measure.peak_while_rising(time, vbat, out, low, high)
+
+
+def test_peak_rejects_unequal_lengths():
+    with pytest.raises(ValueError):
+        measure.peak_while_rising(RAMP_TIME, RAMP_UP, RAMP_UP[:-1], 0.3, 1.1)
+
+
 # thresholds of a triangle
 
 def _triangle_with_hysteresis(rise_v=3.0, fall_v=2.7):
