@@ -8,10 +8,11 @@ TYPICAL_BENCHES := function threshold trimrange trim ramp fall iq loop ripple ps
 CROSSINGS := ss_lowres_cold ff_highres_hot ss_hot ff_cold
 CROSSING_BENCHES := trim trimrange function ramp search crossing trim_2cell function_2cell ramp_2cell search_2cell \
 	crossing_2cell
+TOP_CROSSING_BENCHES := brownout brownout_2cell
 SHARE_CORNERS := ss_cold ff_hot sf fs
 
 .PHONY: all typical layout gds logic flow compare-reduced budget datasheet-curves test pytest signoff pending crossings \
-	share-2cell mismatch-2cell mismatch-crossing stress margins clean
+	share-2cell mismatch-2cell mismatch-crossing mismatch-brownout stress margins clean
 
 all: typical
 
@@ -84,6 +85,9 @@ crossings:
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/ascul_crossings.toml $$bench --corner $$corner --samples 0 \
 			--out build/crossings/$$corner-$$bench 2>&1 | tee -a build/crossings/summary.txt; \
+	done; for bench in $(TOP_CROSSING_BENCHES); do \
+		signoff sim signoff/crossings/ascul_top_crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$corner-$$bench 2>&1 | tee -a build/crossings/summary.txt; \
 	done; done
 
 # Outside CI: thresholds and the 100 us ramp on Magic's whole divider against
@@ -133,6 +137,12 @@ mismatch-2cell: layout
 mismatch-crossing: layout
 	signoff sim signoff/mismatch_crossing/ascul_mismatch_crossing.toml crossing -j 4 \
 		--out build/mismatch_crossing
+
+# Outside CI: OUT on the return from a brown-out, on the flat one-cell top,
+# on 30 mismatch samples at both temperature ends
+mismatch-brownout: layout
+	signoff sim signoff/mismatch_brownout/ascul_mismatch_brownout.toml brownout -j $(JOBS) \
+		--out build/mismatch_brownout
 
 # Outside CI: device voltages of the two-cell part at 9 V, its junctions with
 # the cells 0.4 V apart and the leakage of an off trim switch

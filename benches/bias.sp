@@ -12,6 +12,9 @@ RTRIM0 TRIM0 0 10k
 XDUT VBAT 0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ascul_uvlo
 CLOAD OUT 0 2p
 .nodeset v(xdut.xcore.vreg)=2.1 v(xdut.xcore.nbias)=1.08 v(xdut.xcore.pbias)=1.0 v(xdut.pg)=2.6
+* Without a start for the brown-out reset's nodes and for the decision, gmin
+* stepping at VBAT = 2.05 V, tt, took the divider's res_xhigh_po out of range.
+.nodeset v(xdut.xcore.xtrip.peak)=3.2 v(xdut.xcore.xtrip.reset)=0 v(xdut.xcore.hyst)=2.0 v(xdut.xcore.xtrip.x2)=0
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* ascul_trip: trip stage, hysteresis switch driver, level shifter to VBAT, output buffer and VBAT-domain hold
+* ascul_trip: trip stage, hysteresis switch driver, level shifter to VBAT, output buffer, VBAT-domain hold and brown-out reset
 
 * BGOK and BGB come from the bias-good detector (ascul_bgood) beside it in
 * the core. HYST is the gate of the divider's hysteresis switch: it is driven
@@ -69,4 +69,32 @@ XM26 H1   BGOK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.1
 XM27 H2   BGOK H1   VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM28 HOLD BGOK H2   VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM29 HOLD BGOK VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* brown-out reset
+* On a fast fall below about 1 V the core loses its supply before its hold
+* can act, and the latch keeps LA high through the dip, so OUT would follow
+* VBAT back up. PEAK keeps VBAT's last level, and once VBAT falls more than a
+* PMOS gate voltage under it, XM36 lifts RESET from that charge alone.
+* RESET clears LA, OUT, BGOK, X2 and HYST, so the latch comes back in its
+* power-up state and the VBAT-side hold is on from about 1.2 V of the
+* return. It lets go once VBAT and VREG are both up, after the
+* pre-regulator starts again.
+* p+ on VBAT in the n-well of PEAK: a diode that charges PEAK and never drains it
+XM35 VBAT PEAK PEAK PEAK sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 100 fF; at half the area a 2 us dip to 1.0 V at ss, -40 C went unseen
+XCPK PEAK VSS PEAK PEAK sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM36 RESET VBAT PEAK PEAK sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* release stack
+* weak enough to lose to XM36 at VBAT = 1.0 V at ss, -40 C, and still holds
+* RESET under 25 mV on a 1 us fall from 4.5 to 2.75 V at ff, 85 C
+XM37 RESET VBAT RESETMID VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM38 RESETMID VREG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* clears
+XM39 LA RESET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM40 OUT RESET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM41 BGOK RESET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* X2 is cleared so that XM10 cannot pull LB down on a fast return, and HYST
+* with it: through their wiring X2's fall kicked HYST 0.3 V below VSS
+XM42 X2 RESET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM43 HYST RESET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ascul_trip

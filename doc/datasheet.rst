@@ -53,10 +53,10 @@ the top of the string behind PMOS switches.
 Until a copy of I_B beats a reference current and VREG has headroom, a
 bias-good detector holds OUT low and forces the hysteresis switch on, so the
 part powers up at its rising threshold. On a slow power-up the detector lets
-go between 1.425 V (ff_hot) and 2.027 V (ss_cold), below every threshold the
+go between 1.426 V (ff_hot) and 2.027 V (ss_cold), below every threshold the
 trim can set: the lowest, code 0's rising threshold, is 2.521 V at ss_cold
 (``signoff sim signoff/ascul.toml release`` at the five corners,
-2026-12-25, on the extracted core). The hold comes back between 1.194 V
+2026-12-26, on the extracted core). The hold comes back between 1.194 V
 (ff_hot) and 1.974 V (ss_cold), above a dip to 1 V. The plan puts the
 release below 2.0 V at every corner; at ss_cold it is 27 mV above, on the
 pending list. A 1 us dip of VREG to 1.0 V was caught
@@ -65,10 +65,22 @@ the check had hysteresis, and the gating rows below still hold OUT low
 through a dip to 1 V on the whole circuit (design notes, Bias-good
 detector).
 
+A fast collapse of VBAT is caught apart from the detector. When VBAT falls
+below about 1 V within a few microseconds, the core loses its supply before
+the detector can act, so a brown-out reset in the trip stage, run from
+charge that a 100 fF capacitor keeps near VBAT's last level, clears the
+output latch, OUT and BGOK. OUT then stays low on the return until VBAT
+passes the rising threshold again: on both flat tops, after a 1 us fall from
+OUT high to 0 or 0.4 V, 50 us there and a return at 36 mV/us or in 1 us,
+OUT stays under 1 mV while VBAT climbs from 1.2 to 2.80 V (brownout_return
+and brownout_return_2cell, in the run of the Integration section). The reset
+draws no current at rest, and a 1 us fall that stays above the falling
+threshold, even from 4.5 V, leaves OUT high (design notes, Brown-out reset).
+
 Specification
 -------------
 
-From ``signoff run signoff/ascul.toml`` of 2026-12-25 on the extracted core,
+From ``signoff run signoff/ascul.toml`` of 2026-12-26 on the extracted core,
 at the corners tt (27 C), ss_cold (-40 C), ff_hot (85 C), sf and fs (27 C),
 all at VBAT = 3.6 V where a row does not set VBAT itself. Trimmed rows take the
 code that the production trim picks at 27 C and are read again at -40 and
@@ -80,31 +92,31 @@ Row                                      Limit            Worst value      Where
 function_typical, output edges           exactly 2        2                tt                             extracted core
 function, output edges                   exactly 2        2                every corner                   extracted core
 rise_trimmed at -40, 27 and 85 C         2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.982 to 3.034  extracted core
-rise_untrimmed, code 16                  2.55 to 3.45 V   3.163 V          fs, 2.858 to 3.163             extracted core
-rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.159 V          tt sample 22, 2.891 to 3.159   extracted core
-hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.335 V          sf -40 C, 0.313 to 0.335       extracted core
-trim_range_down                          at least 16%     17.86%           sf, 17.86 to 17.89             extracted core
+rise_untrimmed, code 16                  2.55 to 3.45 V   3.163 V          fs, 2.859 to 3.163             extracted core
+rise_untrimmed_mismatch, 30 samples      2.55 to 3.45 V   3.163 V          tt sample 23, 2.880 to 3.163   extracted core
+hysteresis_trimmed at -40, 27 and 85 C   0.25 to 0.35 V   0.336 V          sf -40 C, 0.313 to 0.336       extracted core
+trim_range_down                          at least 16%     17.86%           sf, 17.86 to 17.88             extracted core
 trim_range_up                            at least 16%     16.68%           ff_hot, 16.68 to 16.73         extracted core
 trim_step_max                            at most 1.5%     1.20%            ff_hot, 1.17 to 1.20           extracted core
 trim_step_min                            at least 0.5%    1.08%            ff_hot, 1.08 to 1.10           extracted core
-ramp_held_low, 100 us ramp               at least 2.80 V  3.043 V          fs, 3.043 to 3.136             extracted core
+ramp_held_low, 100 us ramp               at least 2.80 V  3.045 V          fs, 3.045 to 3.141             extracted core
 ramp_high_by_3v3, 100 us ramp            at least 3.0 V   3.300 V          every corner                   extracted core
 ramp_bias_start                          at least 0.05 uA 0.173 uA         ss_cold, 0.173 to 0.327        extracted core
-fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.30 us          ss_cold, 0.81 to 1.30          extracted core
+fall_delay, 3.2 to 2.5 V in 1 us         at most 20 us    1.36 us          ss_cold, 0.83 to 1.36          extracted core
 quiescent at 3.6 V                       at most 8 uA     3.10 uA          tt                             extracted core
 quiescent_budget (own row)               at most 3.15 uA  3.10 uA          tt                             extracted core
-prereg_stability, phase margin           at least 45 deg  70.9 deg         fs, 70.9 to 72.5               extracted core
-model_agreement, both edges              at most 20 mV    5.31 mV          fs, 4.50 to 5.31               model against extracted core
+prereg_stability, phase margin           at least 45 deg  71.0 deg         fs, 71.0 to 72.6               extracted core
+model_agreement, both edges              at most 20 mV    5.30 mV          fs, 4.49 to 5.30               model against extracted core
 ripple_immunity (stretch)                0 extra edges    0                every corner                   extracted core
-prereg_rejection (stretch)               at least 26 dB   29.27 dB         ss_cold, 29.27 to 30.47        extracted core
-gating_fast_edge (own row)               at most 0.3 V    6.7 mV           ss_cold, 4.6 to 6.7 mV         extracted core
-gating_fast_edge_mismatch, 30 samples    at most 0.3 V    5.3 mV           ff_hot sample 19               extracted core
+prereg_rejection (stretch)               at least 26 dB   29.22 dB         ss_cold, 29.22 to 30.43        extracted core
+gating_fast_edge (own row)               at most 0.3 V    9.7 mV           ss_cold, 6.5 to 9.7 mV         extracted core
+gating_fast_edge_mismatch, 30 samples    at most 0.3 V    7.1 mV           ff_hot sample 18               extracted core
 function_mismatch (own row)              exactly 2        2                180 runs, see below            extracted core
 hold_mismatch (own row)                  exactly 2        2                180 runs, see below            extracted core
 load_step (own row)                      exactly 2        2                every corner                   extracted core
 crossing_ripple (own row)                exactly 2        2                every corner, four phases      extracted core
 search_rise_trimmed at -40, 27, 85 C     2.85 to 3.15 V   3.034 V          ss_cold -40 C, 2.985 to 3.034  extracted core
-search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.036 V          tt, 2.976 to 3.036             extracted core
+search_rise_trimmed_mismatch (own row)   2.85 to 3.15 V   3.037 V          tt, 2.978 to 3.037             extracted core
 logic_bench, 3965 cases                  0 failures       0                Icarus, both ranges            RTL
 logic_reset                              0 unknown bits   0                Icarus, both ranges            RTL
 flow_setup_slow, flow_hold_slow          at least 0 ns    0.582 ns         slow, setup 9.394 ns           routed block
@@ -117,7 +129,7 @@ tt, ss_cold and ff_hot, each at -40 and 85 C. OUT and BGOK each switch
 exactly twice on every one of the 180 runs. The load_step and crossing_ripple rows cross
 each threshold at 0.4 V/ms, once with VBAT 50 mV lower while OUT is high and
 once with 50 mV of ripple at 100 kHz at four phases. Outside CI, ``make
-mismatch-crossing`` of 2026-12-25 ran both crossings on 30 mismatch samples at
+mismatch-crossing`` of 2026-12-26 ran both crossings on 30 mismatch samples at
 tt, ss_cold and ff_hot, each at -40 and 85 C: two edges on all 180 runs. The
 model's rows come from
 the ``model`` bench, which compares ``model/threshold.py`` on block curves
@@ -130,7 +142,7 @@ depend on the analog corner (Production trim by search, below).
 Drawn cells
 -----------
 
-From ``signoff run signoff/ascul_core.toml`` of 2026-12-25, with no drc error
+From ``signoff run signoff/ascul_core.toml`` of 2026-12-26, with no drc error
 and an lvs match in each cell. Area and wiring capacitance are reported, not
 bounded.
 
@@ -141,7 +153,7 @@ ascul_bias    2766 um2  42.7 fF            I_B 0.161 uA at ss_cold (0.13 to 0.42
 ascul_prereg  4048 um2  230.8 fF           VREG 2.415 V at ss_cold (1.8 to 2.5 V)
 ascul_divider 24674 um2 1515.8 fF          tap ratio 2.7801 at fs (2.766 to 2.796)
 ascul_startup 1355 um2  145.4 fF           I_B reached on a supply ramp, 0.161 uA at ss_cold (0.13 to 0.42 uA)
-ascul_trip    3003 um2  208.5 fF           switching point less NBIAS, +3.6 mV at sf (-8 to +13 mV)
+ascul_trip    3788 um2  283.7 fF           switching point less NBIAS, +3.7 mV at sf (-8 to +13 mV)
 ascul_bgood   8194 um2  844.8 fF           release on a VREG ramp, 2.018 V at ss_cold (1.25 to 2.10 V);
                                            each sink over the reference, 0.0335 at fs (0.028 to 0.036);
                                            0.235 uA at tt (0.10 to 0.25 uA)
@@ -159,11 +171,12 @@ Integration
 
 Both tops are hard macros of 226.0 x 268.0 um (60568 um2), assembled from
 the six drawn leaves by ``layout/ascul_assembly.py`` and signed off flat by
-``signoff run signoff/ascul_top.toml`` of 2026-12-25: no drc error, an lvs
+``signoff run signoff/ascul_top.toml`` of 2026-12-26: no drc error, an lvs
 match, a LEF abstract that covers every piece of metal, and the untrimmed
-rising threshold at code 16 on the flat extraction within 0.34 to 0.41 mV
-(ascul_uvlo) and 0.66 to 0.81 mV (ascul_uvlo2) of the same reading on the
-extracted leaves at the five corners. Coordinates are from the macro's
+rising threshold at code 16 on the flat extraction within 0.30 to 0.40 mV
+(ascul_uvlo) and 0.58 to 0.79 mV (ascul_uvlo2) of the same reading on the
+extracted leaves at the five corners, and OUT under 1 mV on the return from
+a fast brown-out (brownout_return and brownout_return_2cell, 0.24 to 0.96 mV). Coordinates are from the macro's
 lower left corner.
 
 ============== ====== ============================== ========================================
@@ -204,7 +217,7 @@ threshold.
 Budget 3.10 uA from VBAT at 3.6 V, tt, 27 C (quiescent, in the run of the
 Specification section), at most 8 uA by the specification. In two-cell use
 SENSE draws the divider's current besides, 1.60 uA at 7.2 V at tt (the
-block_divider bench of ``signoff run signoff/ascul_core.toml``, 2026-12-25).
+block_divider bench of ``signoff run signoff/ascul_core.toml``, 2026-12-26).
 
 .. image:: layout_ascul_uvlo.png
 .. image:: layout_ascul_uvlo2.png
@@ -306,22 +319,23 @@ done stays low.
 
 Co-simulated with the extracted core through ngspice's d_cosim, with the
 search at 27 C and the quasi-static rising threshold read with its code
-(``signoff run signoff/ascul.toml`` of 2026-12-25, rows search_rise_trimmed
+(``signoff run signoff/ascul.toml`` of 2026-12-26, rows search_rise_trimmed
 and search_rise_trimmed_mismatch):
 
 ======== ===== ======== ======== ========
 Corner   Code  -40 C    27 C     85 C
 ======== ===== ======== ======== ========
-tt       16    3.017 V  3.006 V  3.005 V
-ss_cold  15    3.030 V  3.010 V  3.000 V
-ff_hot   16    2.987 V  2.993 V  3.009 V
-sf       21    3.026 V  3.012 V  3.007 V
-fs       12    3.025 V  3.017 V  3.018 V
+tt       16    3.022 V  3.011 V  3.011 V
+ss_cold  15    3.034 V  3.015 V  3.006 V
+ff_hot   16    2.992 V  2.998 V  3.014 V
+sf       21    3.031 V  3.017 V  3.013 V
+fs       11    2.993 V  2.985 V  2.987 V
 ======== ===== ======== ======== ========
 
-The search finds the production trim function's code at every corner (design
-notes, Trim search). On 30 mismatch samples at tt it finds codes 11 to 20, and
-the trimmed threshold lies at 2.978 to 3.038 V at -40 and 85 C.
+The search finds the production trim function's code at four corners and one
+code higher at sf, 21 against 20 (design notes, Trim search). On 30 mismatch
+samples at tt it finds codes 11 to 20, and the trimmed threshold lies at 2.978
+to 3.037 V at -40 and 85 C.
 
 The block goes through the stock OpenROAD flow for sky130hd at 50 MHz
 (``signoff run signoff/ascul.toml``, bench ``flow``, 2026-12-25). It has 214
@@ -381,50 +395,50 @@ part reads. The trim refuses a reading outside that band. The search's tester
 levels are 5.20 V (reset), 6.017 V (compare) and 5.983 V (check), with the
 same clock, slew and counts as in one-cell use.
 
-From ``signoff run signoff/ascul.toml`` of 2026-12-25 on the extracted core,
+From ``signoff run signoff/ascul.toml`` of 2026-12-26 on the extracted core,
 at the five corners, with the tap at half of SENSE where a row does not set
 it. These rows are our own, each with the suffix _2cell.
 
 ======================================== ================ ================ ============================== ===============
 Row                                      Limit            Worst value      Where, and the range            Source
 ======================================== ================ ================ ============================== ===============
-rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.041 V          ss_cold -40 C, 5.983 to 6.041  extracted core
-hysteresis_trimmed_2cell, same points    0.50 to 0.70 V   0.630 V          sf -40 C, 0.609 to 0.630       extracted core
+rise_trimmed_2cell at -40, 27 and 85 C   5.70 to 6.30 V   6.042 V          ss_cold -40 C, 5.984 to 6.042  extracted core
+hysteresis_trimmed_2cell, same points    0.50 to 0.70 V   0.630 V          sf -40 C, 0.610 to 0.630       extracted core
 function_2cell, 0 to 8.4 to 0 V          exactly 2        2                every corner                   extracted core
 function_tap_high_2cell, lower cell high exactly 2        2                every corner                   extracted core
 function_tap_low_2cell, upper cell high  exactly 2        2                every corner                   extracted core
-fall_delay_2cell, 6.4 to 5.0 V in 1 us   at most 20 us    2.79 us          ss_cold, 1.84 to 2.79          extracted core
-ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.180 V          tt, 6.180 to 6.296             extracted core
-search_rise_trimmed_2cell                5.70 to 6.30 V   6.046 V          tt -40 C, 5.983 to 6.046       extracted core
+fall_delay_2cell, 6.4 to 5.0 V in 1 us   at most 20 us    2.85 us          ss_cold, 1.86 to 2.85          extracted core
+ramp_held_low_2cell, 0 to 7.2 V, 100 us  at least 5.60 V  6.183 V          tt, 6.183 to 6.304             extracted core
+search_rise_trimmed_2cell                5.70 to 6.30 V   6.047 V          tt -40 C, 5.984 to 6.047       extracted core
 load_step_2cell, crossing_ripple_2cell   exactly 2        2                every corner                   extracted core
-rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.356 V          tt sample 22, 5.814 to 6.356   extracted core
-model_agreement_2cell, both edges        at most 20 mV    6.44 mV          ff_hot, 5.71 to 6.44           model against extracted core
+rise_untrimmed_2cell_mismatch, tt        5.536 to 6.589 V 6.367 V          tt sample 23, 5.796 to 6.367   extracted core
+model_agreement_2cell, both edges        at most 20 mV    6.44 mV          ff_hot, 5.66 to 6.44           model against extracted core
 divider_ratio_2cell, SENSE / TRIP        5.578 to 5.609   5.5884           ff_hot, 5.5884 to 5.5894       extracted divider
 ======================================== ================ ================ ============================== ===============
 
 The trimmed rows take the code of the production trim function at 27 C
-(15 at tt, 12 at ss_cold, 15 at ff_hot, 24 at sf, 6 at fs). The search finds
-15, 13, 16, 25 and 6. At three corners it lands one code higher than the trim
+(14 at tt, 12 at ss_cold, 15 at ff_hot, 24 at sf, 6 at fs). The search finds
+15, 12, 15, 24 and 6. At tt it lands one code higher than the trim
 function, because the function reads the part quasi-statically at 1 mV/us of
 SENSE, which lies about 14 mV (0.24%) above the zero-rate threshold, close to
 half of a two-cell step, while the search compares the part at rest. Both
-codes trim the part within 5.97 to 6.07 V at every corner and temperature. The
+codes trim the part within 5.98 to 6.05 V at every corner and temperature. The
 tap-ratio row is one of signoff/ascul_core.toml, on the extracted divider
 alone with TOP inside and the hysteresis section shorted, 179/32 = 5.594 by
 design.
 
 The untrimmed spread decides how many parts the two-cell trim reaches. On 30
 mismatch samples at each corner (the rise_untrimmed_2cell_mismatch row at tt,
-``make share-2cell`` at the others, 2026-12-25):
+``make share-2cell`` at the others, 2026-12-26):
 
 ========= ================== ==================
 Corner    Code-16 reading    Inside the reach
 ========= ================== ==================
-tt        5.802 to 6.398 V   30 of 30
-ss_cold   5.960 to 6.478 V   30 of 30
-ff_hot    5.774 to 6.440 V   30 of 30
-sf        5.497 to 6.087 V   28 of 30
-fs        6.108 to 6.709 V   29 of 30
+tt        5.796 to 6.367 V   30 of 30
+ss_cold   5.951 to 6.456 V   30 of 30
+ff_hot    5.772 to 6.401 V   30 of 30
+sf        5.491 to 6.056 V   28 of 30
+fs        6.102 to 6.678 V   28 of 30
 ========= ================== ==================
 
 A part outside the reach is refused by the trim and failed by the search.
@@ -470,9 +484,9 @@ The rising threshold at each of the 32 codes, 27 C.
 
 Both thresholds against the VBAT ramp rate at tt, code 16. The trip stage's
 lag raises the rising threshold and lowers the falling one as the ramp gets
-faster. From 0.5 to 100 mV/us the rising threshold moves from 3.006 to
-3.132 V and the falling one from 2.692 to 2.583 V (the runs of ``make
-datasheet-curves`` on 2026-12-25).
+faster. From 0.5 to 100 mV/us the rising threshold moves from 3.011 to
+3.145 V and the falling one from 2.683 to 2.558 V (the runs of ``make
+datasheet-curves`` on 2026-12-26).
 
 .. image:: datasheet_transient.png
 
@@ -540,7 +554,7 @@ TRIP/VBAT against HYST. The rising threshold is VTRIP times the divider's
 ratio with the hysteresis section shorted, and the falling one the same with
 the section in. The curves carry the switch's resistance while it turns on
 and the inverter's finite gain. The ``model`` bench of ``signoff run
-signoff/ascul.toml`` (2026-12-25) takes the curves from the same netlist as
+signoff/ascul.toml`` (2026-12-26) takes the curves from the same netlist as
 every other row, so the divider is the extracted one, and compares the model
 with the whole circuit's quasi-static thresholds read at 0.5 and 0.25 mV/us
 and taken to zero rate.
@@ -548,11 +562,11 @@ and taken to zero rate.
 ======== =========== =========== =========== =========== =========
 Corner   Model rise  Part rise   Model fall  Part fall   Worst gap
 ======== =========== =========== =========== =========== =========
-tt       3.0026 V    3.0001 V    2.6927 V    2.6954 V    2.63 mV
-ss_cold  3.0626 V    3.0597 V    2.7413 V    2.7429 V    2.85 mV
-ff_hot   3.0067 V    3.0027 V    2.7148 V    2.7153 V    4.06 mV
-sf       2.8497 V    2.8473 V    2.5581 V    2.5613 V    3.16 mV
-fs       3.1567 V    3.1535 V    2.8297 V    2.8313 V    3.15 mV
+tt       3.0097 V    3.0048 V    2.6863 V    2.6850 V    4.89 mV
+ss_cold  3.0691 V    3.0643 V    2.7388 V    2.7370 V    4.80 mV
+ff_hot   3.0135 V    3.0082 V    2.6904 V    2.6890 V    5.21 mV
+sf       2.8568 V    2.8523 V    2.5498 V    2.5486 V    4.49 mV
+fs       3.1627 V    3.1574 V    2.8230 V    2.8215 V    5.30 mV
 ======== =========== =========== =========== =========== =========
 
 Changes from the published design
@@ -576,15 +590,15 @@ run of the Drawn cells section.
        I_B, with a pull-up that carries I_B. VREG drops out of the threshold,
        and the bias is sized so that this VGS sits near its
        zero-temperature-coefficient point.
-     - rise_trimmed at -40, 27 and 85 C at every corner, 2.987 to 3.030 V.
+     - rise_trimmed at -40, 27 and 85 C at every corner, 2.982 to 3.034 V.
        The model bench finds TRIP at the loop's turning point between
-       1.026 V (sf) and 1.137 V (fs), with VREG between 2.01 and 2.26 V.
+       1.027 V (sf) and 1.138 V (fs), with VREG between 2.04 and 2.28 V.
    * - Three series MOS diodes set VREG at 2.6 V.
      - A PMOS diode in its own well on VREG over an NMOS diode set VREG near
        2.1 V, so every block works from VBAT = 2.05 V, and the error path is
        a current mirror into sixteen pass units.
-     - prereg_output on the extracted pre-regulator alone, 2.014 to 2.415 V.
-       prereg_stability 71.8 to 73.5 degrees, prereg_rejection 29.97 dB or
+     - prereg_output on the extracted pre-regulator alone, 2.013 to 2.415 V.
+       prereg_stability 71.0 to 72.6 degrees, prereg_rejection 29.22 dB or
        more up to 100 kHz.
    * - 2.5 uA bias and about 12 uA in all.
      - I_B 0.246 uA at tt, 3.10 uA in all, of which the bias-good detector
@@ -596,18 +610,18 @@ run of the Drawn cells section.
      - Five PMOS-switched trim sections at the top of the string, one at
        27 C, with the NMOS switch kept only for the hysteresis at the bottom.
      - trim_range_down 17.9%, trim_range_up 16.7%, steps 1.08 to 1.20%. The
-       untrimmed rising threshold spreads from 2.853 V (sf) to 3.159 V (fs)
-       and trims to 2.987 to 3.030 V.
+       untrimmed rising threshold spreads from 2.859 V (sf) to 3.163 V (fs)
+       and trims to 2.982 to 3.034 V.
    * - The hysteresis section is sized by equation (7) for a set VREG.
      - A 6.5-unit section of the same res_xhigh_po units as the whole
        divider, its half unit a paralleled pair, so the ratio holds over
        process and the threshold pair keeps its ratio after trim.
-     - hysteresis_trimmed 0.296 to 0.330 V at every corner and temperature.
+     - hysteresis_trimmed 0.313 to 0.336 V at every corner and temperature.
        divider_ratio on the extracted divider, 2.7801 to 2.7805 against
        89/32.
    * - The output is the second inverter, and its delay grows with the load.
      - A level shifter to VBAT and a buffer drive the 2 pF gate.
-     - fall_delay 0.69 to 1.07 us. ramp_high_by_3v3, 3.300 V.
+     - fall_delay 0.83 to 1.36 us. ramp_high_by_3v3, 3.300 V.
    * - M12, the hysteresis switch, follows a full-swing first inverter.
      - The first inverter is starved and switches at VGS(I_B), so its output
        moves slowly near the threshold. The switch is driven by a third
@@ -623,5 +637,13 @@ run of the Drawn cells section.
        on VREG headroom, holds OUT low and selects the rising threshold.
      - function_mismatch and hold_mismatch: 2 edges of OUT and of the
        detector on each of 30 samples at tt, ss_cold and ff_hot, at -40 and
-       85 C. gating_fast_edge under 1 mV on 1 us edges and a 5 us dip to 1 V.
+       85 C. gating_fast_edge under 10 mV on 1 us edges and a 5 us dip to 1 V.
+   * - Nothing acts when the supply collapses faster than the bias can
+       follow.
+     - A brown-out reset, run from charge kept at VBAT's last level, clears
+       the output latch, OUT and the detector's output, so the part comes
+       back in its power-up state.
+     - brownout_return and brownout_return_2cell on the flat tops: OUT under
+       1 mV while VBAT climbs from 1.2 to 2.80 V after a 1 us fall from OUT
+       high to 0 or 0.4 V, at every corner.
        ramp_held_low 3.067 V or more.

@@ -281,7 +281,10 @@ extracted leaves (``signoff sim signoff/ascul.toml release --corner
 tt,ss_cold,ff_hot,sf,fs``, 2026-12-25), it releases and holds at
 1.674 / 1.600 V at tt, 2.027 / 1.974 V at ss_cold, 1.425 / 1.194 V at
 ff_hot, 1.642 / 1.537 V at sf and 1.714 / 1.651 V at fs, and the output
-stays under 5 mV up to 2.4 V. The figures that follow are the full-current
+stays under 5 mV up to 2.4 V. With the brown-out reset in the trip stage
+(the same command, 2026-12-26) it releases and holds at the same levels
+within 1 mV (1.426 V at ff_hot, 1.643 V at sf), and the output stays under
+7 mV. The figures that follow are the full-current
 detector's (``signoff sim signoff/ascul.toml release --corner
 CORNER`` on the schematic, 2026-12-25, with the hysteresis): release at
 1.656 V and hold at 1.620 V at tt, 2.050 / 2.024 V at ss_cold, 1.246 /
@@ -295,6 +298,78 @@ ff_hot, 85 C, 102 mV or 2.0 sigma above the dip. That margin was 152 mV
 before the hysteresis. ``gating`` on 30 samples at ff_hot, the
 gating_fast_edge_mismatch row, keeps the output under 0.85 mV through the dip
 to 1 V.
+
+Brown-out reset
+---------------
+
+The detector and the VBAT-side hold both need the core: the detector needs
+VREG near a gate voltage, and the hold's pull-up needs BGOK low with VBAT a
+gate voltage above it. When VBAT falls below about 1 V within a microsecond
+or two, the core loses its supply before the decision has moved. VREG keeps
+about 0.6 V on its capacitor, BGOK about 1 V and NBIAS 0.8 V, and the output
+latch keeps LA high a junction above VBAT. On the way back nothing drives
+them until the start-up fires again, which the charge left on VREG and NBIAS
+delays to about 2.3 V at ss, -40 C, and OUT followed VBAT up to there.
+
+The brown-out reset in ascul_trip works from charge stored before the fall.
+PEAK is an n-well with a p+ diffusion on VBAT in it (XM35), a diode that
+keeps PEAK a few hundred mV under the highest recent VBAT on about 100 fF of
+PMOS capacitor. XM36, a PMOS from PEAK with its gate on VBAT, conducts once
+VBAT is more than a gate voltage below PEAK and lifts RESET, and five
+minimum NMOS on RESET clear LA, OUT, BGOK, X2 and HYST. With BGOK at VSS the
+VBAT-side hold pulls HOLD up as soon as VBAT passes a gate voltage on the
+return, and with LA at VSS the latch comes back as it does on a power-up
+from rest. Clearing X2 keeps XM10 off, so nothing pulls LB down on a fast
+return, and HYST is cleared with it because X2's fall would otherwise kick
+it below VSS through the wiring between them. Two NMOS in series, gated by
+VBAT and VREG, pull RESET down. They hold it near VSS
+whenever the core runs, lose to XM36 with VBAT at 1.0 V at ss, -40 C, and
+let it go once the pre-regulator has started again. At rest PEAK sits under
+VBAT, so XM36 is off and nothing draws current.
+
+XM36 conducts into the release stack whenever VBAT falls more than a gate
+voltage below PEAK, so on a slow fall PEAK follows VBAT down a gate voltage
+above it while the stack holds RESET near VSS. A fast fall fires the reset
+only where the stack is nearly off, with VBAT near an NMOS gate voltage.
+
+The ``brownout`` and ``brownout_2cell`` benches of signoff/ascul_top.toml run
+on the flat tops. Each trims the part at 27 C, settles it at 3.2 V (6.4 V on
+the pack) with OUT high, lets VBAT fall in 1 us to 0 or 0.4 V, holds it 50 us
+and brings it back to 3.6 V at 36 mV/us or in 1 us. The rows brownout_return
+and brownout_return_2cell hold OUT's highest value while VBAT (the tap)
+climbs from 1.2 to 2.80 V to the ramp row's 0.3 V; the bench also prints
+OUT at the end of the bottom. The false-solution check remembers VBAT for
+150 us there, because the core's nodes keep their charge a junction above
+VBAT through the bottom and the slow return.
+
+In ``signoff run signoff/ascul_top.toml`` of 2026-12-26 both rows read 0.24
+to 0.96 mV at the five corners, highest at ss_cold, and OUT stands under
+1 uV at the end of every bottom; the landed circuit read 1.42 to 2.78 V on
+the same benches. ``make mismatch-brownout`` (2026-12-26, 30 samples at tt,
+ss_cold and ff_hot, each at -40 and 85 C, on the flat one-cell top) gave
+0.17 to 1.93 mV on all 180 runs. The two-cell top shares the trip stage and
+its reset, which run there from the tap; it ran on the nominal part only.
+With the reset in place, ``make mismatch-crossing`` (2026-12-26, 37 min on 8
+cores) gave two edges on the load-step and the ripple crossings on all 180
+runs again.
+
+Scratch runs of the core on the five other extracted leaves and the trip
+stage's schematic as it stands, under signoff's start-up file, at the
+production codes of the five corners (2026-12-26):
+
+- 320 runs: dips to 0, 0.2, 0.4, 0.6, 0.8, 0.9, 1.0 and 1.1 V, bottoms of 2
+  and 50 us, both returns, from 3.6 V settled at 3.2 V and from a peak of
+  3.05 V settled at 2.75 V, just above the falling threshold, where PEAK is
+  lowest. OUT stayed under 1 mV while VBAT climbed from 1.2 to 2.80 V and at
+  the end of every bottom. Runs of the landed circuit at ss, -40 C from
+  3.6 V gave up to 2.77 V for every dip to 0.8 V or lower, and its last
+  clean dips there were 0.9 V for 50 us and 1.1 V for 2 us.
+- 1 ms bottoms at 0, 0.4 and 0.8 V at tt, ff_hot and fs: OUT under 1 mV.
+- Falls in 1 us from 4.5 to 2.75 and 2.8 V, and from 3.6 to 2.85 V, all
+  above the falling threshold: RESET stayed at 21 mV or less at every corner
+  and OUT high.
+- The two-cell top at code 14, the pack falling to 0 or 0.8 V, both
+  returns: OUT under 1 mV at the five corners.
 
 Measuring a threshold
 ---------------------
@@ -642,6 +717,19 @@ four crossings (``signoff sim signoff/crossings/ascul_crossings.toml BENCH
 --corner CORNER --samples 0``, 2026-12-25): load_step, crossing_ripple and
 their two-cell rows gave two edges at every one.
 
+With the brown-out reset in the trip stage, the same benches ran again at
+the four crossings (``signoff sim signoff/crossings/ascul_crossings.toml``
+with all eleven benches, ``-j 8``, 2026-12-26), and ``make crossings`` now
+runs the tops' brownout benches there too
+(signoff/crossings/ascul_top_crossings.toml). Every one-cell row was met:
+the trimmed rise at 2.936 to 3.064 V, the hysteresis at 0.303 to 0.344 V,
+the ramp held low to 3.005 V or more, two output and two BGOK edges on the
+function triangle, and two edges on the slow crossings and their two-cell
+rows. brownout_return read 0.19 to 0.95 mV, and brownout_return_2cell the
+same at three crossings; at ss with low resistors, -40 C, the two-cell part
+is out of reach as above, so its brown-out bench has no code and prints its
+failing stand-in, like the two-cell trim rows there.
+
 Drawn core
 ----------
 
@@ -693,6 +781,14 @@ solution once the trip stage was drawn). The drawn small nodes come to
 X1 10.1 fF, X2 13.9 fF, HYST 11.9 fF and TRIP 5.2 fF inside the cell, which
 replace the schematic's wire loads of 5, 3 and 3 fF.
 
+The brown-out reset extends the trip stage to the right. Its clears of LA,
+OUT and BGOK and the release stack stand in an NMOS column beyond the
+latch's well, and PEAK's capacitor, diode and detector in a well of their
+own on PEAK beyond that. The clears of X2 and HYST sit at the foot of the
+trip NMOS's column, beside those nodes' buses, so that HYST meets no wire of
+the VBAT domain; RESET reaches them along the channel at NBIAS's height,
+which NBIAS uses only at its trunk.
+
 The detector stands in columns of equal units: the copy, the reference's
 twelve PMOS and its four diodes, the sinks and the pull-up as chains of
 W=2 L=16 units, the supply check's stack and mirror, and its 60 chain
@@ -706,20 +802,20 @@ that the start-up brings a drawn bias core to on a 0 to 3.6 V supply ramp of
 less NBIAS where HYST passes VREG/2 on a 0.5 mV/us TRIP ramp, with the trip
 stage beside a drawn bias core: +1.5 to +2.6 mV extracted, most of it the
 ramp's lag, against a band of -8 to +13 mV that the trip NMOS drawn ten times
-too short leaves by 157 mV or more (before X1 moved away from HYST; +2.3 to
-+3.6 mV in the run below).
+too short leaves by 157 mV or more (before X1 moved away from HYST; +2.4 to
++3.7 mV in the run below).
 
-From ``signoff run signoff/ascul_core.toml`` of 2026-12-25, where drc and lvs
+From ``signoff run signoff/ascul_core.toml`` of 2026-12-26, where drc and lvs
 are clean for all six cells:
 
 ============= ============ ============== ==========================
 Cell          Area         Wiring         Block row
 ============= ============ ============== ==========================
 ascul_bias    2766 um2     42.7 fF        I_B 0.161 to 0.363 uA
-ascul_prereg  4048 um2     230.8 fF       VREG 2.014 to 2.415 V
+ascul_prereg  4048 um2     230.8 fF       VREG 2.013 to 2.415 V
 ascul_divider 24674 um2    1515.8 fF      ratio 2.7801 to 2.7805
 ascul_startup 1355 um2     145.4 fF       I_B 0.161 to 0.363 uA
-ascul_trip    3003 um2     208.5 fF       offset +2.3 to +3.6 mV
+ascul_trip    3788 um2     283.7 fF       offset +2.4 to +3.7 mV
 ascul_bgood   8194 um2     844.8 fF       release 1.395 to 2.018 V
 ============= ============ ============== ==========================
 
@@ -829,21 +925,21 @@ signoff/ascul_top.toml judges the tops: drc, lvs and the LEF on each flat
 top, and one row on each, the untrimmed rising threshold at code 16 on its
 flat extraction (divider reduced as for the leaf), beside the same reading on
 the core built from the six extracted leaves. From ``signoff run
-signoff/ascul_top.toml`` of 2026-12-25:
+signoff/ascul_top.toml`` of 2026-12-26:
 
 ========= ============= ============= ======= ================ ================ =======
 Corner    ascul_uvlo    leaves        Gap     ascul_uvlo2      leaves           Gap
 ========= ============= ============= ======= ================ ================ =======
-tt        3.0105 V      3.0109 V      0.39 mV 6.0584 V         6.0592 V         0.76 mV
-ss_cold   3.0697 V      3.0700 V      0.34 mV 6.1790 V         6.1797 V         0.66 mV
-ff_hot    3.0139 V      3.0143 V      0.41 mV 6.0643 V         6.0651 V         0.81 mV
-sf        2.8582 V      2.8586 V      0.39 mV 5.7511 V         5.7519 V         0.76 mV
-fs        3.1629 V      3.1633 V      0.39 mV 6.3661 V         6.3668 V         0.76 mV
+tt        3.0106 V      3.0110 V      0.37 mV 6.0587 V         6.0594 V         0.73 mV
+ss_cold   3.0699 V      3.0702 V      0.30 mV 6.1794 V         6.1799 V         0.58 mV
+ff_hot    3.0141 V      3.0145 V      0.40 mV 6.0645 V         6.0653 V         0.79 mV
+sf        2.8583 V      2.8587 V      0.37 mV 5.7513 V         5.7521 V         0.73 mV
+fs        3.1630 V      3.1634 V      0.36 mV 6.3663 V         6.3670 V         0.73 mV
 ========= ============= ============= ======= ================ ================ =======
 
 The flat tops read lower than the leaves by 0.3 to 0.8 mV, against the 5 mV
-held as a row: the wiring between the leaves adds 231 fF to the 2988 fF
-inside them (3219 fF flat, before the reduction). The planted fault ``tests/faults/top_strap_open.patch`` leaves
+held as a row: the wiring between the leaves adds 230 fF to the 3063 fF
+inside them (3293 fF flat, before the reduction). The planted fault ``tests/faults/top_strap_open.patch`` leaves
 the EA to PG leg 1 um short of EA, and lvs fails on both tops.
 
 Trim search
@@ -1040,18 +1136,21 @@ Share of parts in reach
   ========= ================= ====================
   Corner    Samples, V        Inside the reach
   ========= ================= ====================
-  tt        5.802 to 6.398    30 of 30 (the row)
-  ss_cold   5.960 to 6.478    30 of 30
-  ff_hot    5.774 to 6.440    30 of 30
-  sf        5.497 to 6.087    28 of 30
-  fs        6.108 to 6.709    29 of 30
+  tt        5.796 to 6.367    30 of 30 (the row)
+  ss_cold   5.951 to 6.456    30 of 30
+  ff_hot    5.772 to 6.401    30 of 30
+  sf        5.491 to 6.056    28 of 30
+  fs        6.102 to 6.678    28 of 30
   ========= ================= ====================
 
-  ``make share-2cell`` of 2026-12-25 on the extracted core (tt from the row
-  in the whole signoff run). The two misses at sf read under 5.536 V and the
-  one at fs over 6.589 V. They are the parts that the production trim refuses
-  and the search fails. The sigma of the code-16 reading is 136 mV at tt,
-  2.25% of the threshold, close to the one-cell 2.26%.
+  ``make share-2cell`` of 2026-12-26 on the extracted core with the
+  brown-out reset (tt from the row in the whole signoff run of that day).
+  The two misses at sf read under 5.536 V and the two at fs over 6.589 V.
+  They are the parts that the production trim refuses and the search fails.
+  The sigma of the code-16 reading is 137 mV at tt, 2.26% of the threshold,
+  close to the one-cell 2.24%. The samples are not those of the run of
+  2026-12-25, which found 29 of 30 at fs: every device added to the netlist
+  moves the order of the mismatch draws.
 
 Model
   The model bench with ``--cells 2`` takes the divider's curve as TRIP over
@@ -1503,6 +1602,41 @@ The supply check's release above 2.0 V at ss, -40 C
   whose nodes hold charge catches the dip. Every trim code is still
   measured, since code 0's rising threshold there is 2.521 V. The release
   stays on the pending list with its best figure, 2.027 V.
+
+OUT came back high after a fast brown-out
+  No bench took VBAT below 1 V from a state with OUT high and back:
+  gating_fast_edge dips to 1 V, where the core keeps working, and the
+  power-up benches start from rest. On the flat tops a 1 us fall from OUT
+  high to 0 or 0.4 V, 50 us there and a return at 36 mV/us or in 1 us
+  gave OUT up to 1.42 V (ff_hot) to 2.78 V (ss_cold) while VBAT climbed
+  from 1.2 to 2.80 V (``signoff sim signoff/ascul_top.toml brownout
+  brownout_2cell``, 2026-12-26). Cause, read as waveforms at ss, -40 C:
+  VREG collapsed to about 0.6 V with BGOK near 1.0 V above it, so HOLD
+  stayed low; the latch kept LA high through the dip, and the start-up did
+  not fire until VBAT reached about 2.3 V, because VREG and NBIAS kept their
+  charge. Fix: the brown-out reset above, which clears LA, OUT, X2 and BGOK
+  from charge stored on PEAK. Its first cut pulled RESET down with two W=1
+  L=1 NMOS and missed a 2 us dip to 1.0 V at ss, -40 C (OUT 0.76 V on the
+  return): the stack won against the detector at VBAT = 1.0 V. W=0.42 L=4
+  units fixed that. Clearing LA and BGOK alone missed dips to 0.8 and
+  0.9 V there (OUT up to 0.90 V), which pass with OUT and X2 cleared as
+  well, and a capacitor of half the area missed the 1.0 V dip again
+  (0.76 V). Without the clear of X2, a 2 us dip to 0.2 V at sf with a 1 us
+  return gave 0.45 V: RESET let go at VBAT = 1.7 V, and XM10, its gate on
+  X2's stored 0.8 V, set the latch. On the flat tops that clear kicked HYST
+  to -0.25 V at ss_cold and to -0.31 V at ss with low resistors, -40 C,
+  where the bench refused the run, because its false-solution check allows
+  0.3 V below VSS. HYST and X2 couple through 3.2 fF of wiring in the trip
+  stage's extraction, and HYST floats near VSS once X2 turns its inverter's NMOS off.
+  Moving HYST's buses a track away from X2 cut that to 2.1 fF and left
+  -0.28 V; clearing HYST along with X2 holds it at -0.035 V or above at the
+  five corners and the four crossings (the landed circuit reached
+  -0.07 V). Drawn,
+  the trip stage grew from 3003 to 3788 um2 to the right, inside the
+  floorplan. The bias bench's operating point at VBAT = 2.05 V, tt, then
+  took a res_xhigh_po body out of range during gmin stepping; nodesets on
+  PEAK, RESET, HYST and X2 removed the error at tt, ff_hot, sf and fs, and
+  ss_cold gives the same error as before the change.
 
 Tracks over the unit bodies
   Numbering the first-metal tracks across the whole array would need 11

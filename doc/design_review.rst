@@ -456,3 +456,9 @@ by hand. "Now" figures are from ``signoff run signoff/ascul.toml`` of
        at the five corners against 1/32 = 0.03125 by design; one series
        unit more or less would give 0.025 or 0.042. bgood_current 0.235 uA
        at tt, and the IP 3.10 uA (quiescent_budget, at most 3.15 uA)
+   * - R33
+     - After a 1 us fall to 0 V with OUT high, OUT followed VBAT back up
+       to 2.77 V.
+     - high
+     - A reset run from VBAT's stored peak clears the latch and OUT.
+     - brownout rows, both tops: under 1 mV

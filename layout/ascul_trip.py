@@ -1,6 +1,6 @@
 """Layout of ascul_trip."""
 
-from primitives import Canvas, Nets, centre, chain, channel, column, grow, lowest, mos, snap, tap, via1, wire
+from primitives import Canvas, Nets, centre, chain, channel, column, grow, lowest, mos, snap, tap, tie_gate, via1, wire
 
 # Orientation and pin sides
 # XM2 and XM1 lie as the diode units and the PMOS mirror of ascul_bias do:
@@ -53,13 +53,14 @@ def draw(layout):
         area = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
         return canvas.box(kind, *grow(area, 0.125))
 
-    # trip NMOS, the NMOS half of both starved inverters and the X2 hold
+    # trip NMOS, the NMOS half of both starved inverters, the X2 hold and the
+    # brown-out reset's clears of X2 and HYST
     ax = 0.0
-    xm8, xm6, xm33, xm2 = column(canvas, ax, y0, [(0.42, 0.5), (1.0, 14.0), (1.0, 14.0), (1.0, 14.0)])
+    xm43, xm42, xm8, xm6, xm33, xm2 = column(canvas, ax, y0, [(0.42, 0.5)] * 3 + [(1.0, 14.0)] * 3)
     xm5 = beside(xm6, 0.42, 0.5)
     xm32 = beside(xm33, 0.42, 0.5)
-    implant_over("nsdm", [xm8, xm6, xm33, xm2, xm5, xm32])
-    tie([xm8, xm6, xm33, xm2], ax - 0.85, "p", "VSS")
+    implant_over("nsdm", [xm43, xm42, xm8, xm6, xm33, xm2, xm5, xm32])
+    tie([xm43, xm42, xm8, xm6, xm33, xm2], ax - 0.85, "p", "VSS")
     gate_trunk([xm6, xm33], "NBIAS")
     bus = dict(zip(["X1", "BGB", "X2", "HYST"], [snap(xm5["diff"][2] + 0.6 + 0.8 * n) for n in range(4)]))
     drain(xm2, bus["X1"], "X1")
@@ -69,6 +70,10 @@ def draw(layout):
     gate(xm32, bus["X2"], "X2")
     drain(xm32, bus["HYST"], "HYST")
     gate(xm8, bus["BGB"], "BGB")
+    drain(xm42, bus["X2"], "X2")
+    drain(xm43, bus["HYST"], "HYST")
+    for unit in (xm42, xm43):
+        gate(unit, snap(bus["HYST"] + 0.8), "RESET")
 
     # TRIP leaves to the left over the tap, in first metal
     strip = xm2["gate"]
@@ -76,8 +81,9 @@ def draw(layout):
     canvas.box("met1", edge, strip[1], strip[2], strip[3])
     canvas.label("met1", "TRIP", edge + 0.2, centre(strip)[1])
 
-    # a second substrate tap beyond the switches keeps every n-diffusion within 15 um of one
-    far = max(bus.values()) + 1.0
+    # a second substrate tap beyond the switches and RESET's riser keeps every
+    # n-diffusion within 15 um of one
+    far = max(bus.values()) + 1.8
     tap(canvas, far - 0.3, rail - 0.3, far + 0.3, xm33["gate"][3], "p")
 
     # PMOS half of both starved inverters, the mirror copy and the VREG-domain holds, in a well on VREG
@@ -159,10 +165,50 @@ def draw(layout):
     implant_over("psdm", latch)
     implant_over("psdm", pullup)
     top = max(unit["gate"][3] for unit in latch + pullup)
-    canvas.box("nwell", dx - 1.6, y0 - 0.75, sides["right"] + 1.75, top + 0.5)
+    well = canvas.box("nwell", dx - 1.6, y0 - 0.75, sides["right"] + 1.75, top + 0.5)
+    latch_out = bus["OUT"]
 
-    # substrate rail under both NMOS columns
-    wire(canvas, "met1", ax - 0.85, rail, cx - 0.85, rail, 0.4)
+    # brown-out reset: the clears of LA, OUT and BGOK, with the release stack on top
+    # The stack is a two-unit chain whose jumper is on the right, so XM37's
+    # free diffusion, RESET, is on the left and rises straight to its line.
+    fx = snap(well[2] + 3.5)
+    xm39, xm40, xm41 = column(canvas, fx, y0, [(0.42, 0.5)] * 3)
+    stack, stack_sides, _ = chain(canvas, fx, xm41["diff"][3] + 0.67 + 1.2, 2, 0.42, 4.0)
+    xm38, xm37 = stack
+    clears = [xm39, xm40, xm41]
+    implant_over("nsdm", clears + stack)
+    tie(clears + [xm38], fx - 0.85, "p", "VSS")
+    bus = dict(zip(["RESET", "LA", "OUT", "BGOK", "VBAT"],
+                   [snap(stack_sides["right"] + 0.8 * (n + 1)) for n in range(5)]))
+    for unit, net in zip(clears, ["LA", "OUT", "BGOK"]):
+        drain(unit, bus[net], net)
+        gate(unit, bus["RESET"], "RESET")
+    gate_trunk([xm38], "VREG")
+    gate(xm37, bus["VBAT"], "VBAT")
+    rise_x = centre(xm37["left"])[0]
+    via1(canvas, rise_x, centre(xm37["left"])[1])
+    reach("RESET", rise_x, centre(xm37["left"])[1])
+
+    # PEAK's capacitor, diode and detector in a well of their own on PEAK
+    gx = snap(bus["VBAT"] + 0.5 + 1.6)
+    xcpk, xm36, xm35 = column(canvas, gx, y0, [(8.0, 4.0), (0.42, 4.0), (0.42, 4.0)])
+    peak = [xcpk, xm36, xm35]
+    tie(peak, gx - 0.85, "n", "PEAK")
+    tie_through(xcpk)
+    tie_gate(canvas, xm35, "left")
+    bus = dict(zip(["RESET", "VBAT", "VSS"], [snap(xcpk["diff"][2] + 0.6 + 0.8 * n) for n in range(3)]))
+    drain(xm36, bus["RESET"], "RESET")
+    gate(xm36, bus["VBAT"], "VBAT")
+    drain(xm35, bus["VBAT"], "VBAT")
+    # the capacitor's gate drops to the substrate rail
+    gate(xcpk, bus["VSS"], "VSS")
+    wire(canvas, "met2", bus["VSS"], centre(xcpk["gate"])[1], bus["VSS"], rail)
+    via1(canvas, bus["VSS"], rail)
+    implant_over("psdm", peak)
+    canvas.box("nwell", gx - 1.6, y0 - 0.75, bus["VSS"] + 0.5, max(unit["gate"][3] for unit in peak) + 0.5)
+
+    # substrate rail under the NMOS columns
+    wire(canvas, "met1", ax - 0.85, rail, bus["VSS"], rail, 0.4)
     canvas.label("met1", "VSS", ax - 0.85, rail)
 
     # trunks rise into a channel of third-metal lines above every column
@@ -177,11 +223,14 @@ def draw(layout):
     order = ["HYST", "NBIAS", "X1", "PBIAS", "X2", "VREG", "BGB", "BGOK", "HOLD", "LA", "LB", "DRV", "OUT", "VBAT"]
     rows = [(net, [(edge, None)] * (net == "HYST") + lowest(vias[net])) for net in order]
     heights = channel(canvas, rows, area[3] + 1.5)
+    # RESET starts right of the NBIAS trunk, so it shares NBIAS's height
+    channel(canvas, [("RESET", lowest(vias["RESET"]))], heights["NBIAS"])
     for net, ends in rows:
         if net == "HYST":
             canvas.label("met3", net, edge + 0.2, heights[net])
         elif net == "OUT":
-            canvas.label("met3", net, ends[-1][0], heights[net])
+            # the port stays over the buffer, where the macro's OUT pin drops from it
+            canvas.label("met3", net, latch_out, heights[net])
         elif net not in ("X1", "X2", "LA", "LB", "DRV", "HOLD"):
             canvas.label("met3", net, ends[0][0], heights[net])
     return canvas.cell

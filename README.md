@@ -18,6 +18,9 @@ set by two stacked MOS diodes. A 5-bit trim at 27 C brings the rising threshold
 to 3.00 V. The production tester finds the code with ascul_trim_search, a small
 successive-approximation block in SystemVerilog that tries codes on the TRIM
 pins and reads OUT back, so the trimmed threshold rests on the part itself.
+When VBAT collapses faster than the core can follow, a brown-out reset run
+from charge stored at VBAT's last level clears the output latch, so OUT comes
+back low and stays low until VBAT passes the rising threshold again.
 
 The datasheet (doc/datasheet.rst) gives the specification table with the
 source of every figure, the trim procedure, the production trim by search, the
@@ -29,8 +32,8 @@ VBAT ─┬────────────┬──────────
       │            │                  │                      │               │
  [startup] ──► [bias] ──PBIAS/NBIAS──► [prereg] ──VREG──► [trip: inverters] ──► [level shifter, buffer] ──► OUT (2 pF)
                1:4 pair               pass PMOS, two      switch at            held low until the
-               res_high_po            MOS diodes, EA─PG   TRIP = VGS(I_B)      bias-good detector releases
-                                                          ▲          │ HYST
+               res_high_po            MOS diodes, EA─PG   TRIP = VGS(I_B)      bias-good detector releases,
+                                                          ▲          │ HYST    cleared by the brown-out reset
  SENSE ─► [R_PRE 90 units] ─ TOP ─► [string 2.4 Mohm] ─ TRIP ┘     ▼
            over an n-well on TOP     TRIM[4:0] ─► PMOS trim switches, NMOS hysteresis switch,
                                      RANGE ─► NMOS range switch (2 of the 6.5 hysteresis units)
@@ -89,10 +92,10 @@ ascul_uvlo2 has the same TRIM pins, and these:
 | logic/ | the trim search RTL (ascul_trim_search.sv), its self-checking Icarus testbench, and the stock OpenROAD flow's config, constraints and script (flow.py) |
 | circuits/ | one hand-written subcircuit a block: ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood (bias-good detector), ascul_trip, and the top levels ascul_core (pre-regulator loop open between EA and PG), ascul_uvlo and ascul_uvlo2 (two cells) |
 | layout/ | one klayout.db file a drawn cell (ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood, ascul_trip, and the tops ascul_uvlo and ascul_uvlo2), their shared primitives (primitives.py), the assembly of the six leaves and their wiring that both tops place (ascul_assembly.py), and ascul_layout.py, which draws them all into build/gds/ |
-| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the slow crossings with a load step and with ripple (crossing.py), the detector's margins on the schematic (detector.sp), the two-cell triangles (triangle.py) and device voltages (stress.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py); the command benches take `--cells 2` for the two-cell part |
+| benches/ | ngspice decks, the Python command benches that trim the part before they measure it, the return from a brown-out on the flat tops (brownout.py), the logic bench (logic.py), the co-simulation of the trim search with the transistors (search.py, with its scalar-port wrapper search_wrapper.sv), the model bench (agreement.py), the slow crossings with a load step and with ripple (crossing.py), the detector's margins on the schematic (detector.sp), the two-cell triangles (triangle.py) and device voltages (stress.py), the error budget and noise benches, the datasheet's rate and Iq sweeps, and the waveform measurements (measure.py); the command benches take `--cells 2` for the two-cell part |
 | model/ | the threshold model (threshold.py), the divider equation for both ranges, the error budget's sums, the production trim function, and the trim search's levels and expected outcome (search.py) |
 | scripts/ | the divider reduction, the tops' LEF writer (write_lef.py), the full-against-reduced comparison, the recorders of the false-solution test cases, the two-cell share of parts in reach (share_2cell.py) and the plots in doc/ (plot_curves.py, plot_datasheet.py, plot_layout.py, plot_flow.py) |
-| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget, the datasheet's curves, the two-cell mismatch runs and the two-cell device voltages |
+| signoff/ | the sign-off configurations, the copy of the locked limits, the pending list, and outside CI the corner crossings, the error budget, the datasheet's curves, the two-cell mismatch runs, the brown-out mismatch runs and the two-cell device voltages |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, design notes, the design review table and the plots |
 
@@ -103,10 +106,11 @@ ascul_uvlo2 has the same TRIM pins, and these:
     make logic            # the trim search's Icarus testbench alone
     make flow             # the trim search through the stock OpenROAD flow, then the routed block's view in doc/
     make test             # what CI runs: layout, pytest, signoff run on every configuration, then signoff/pending
-    make crossings        # outside CI: trim, trimrange, function, ramp, search and their two-cell benches at the four corner combinations left out
+    make crossings        # outside CI: trim, trimrange, function, ramp, search, their two-cell benches and the tops' brown-out at the four corner combinations left out
     make mismatch-2cell   # outside CI: the two-cell triangles and trim search on 30 mismatch samples at both temperature ends
     make share-2cell      # outside CI: the share of 30 samples inside the two-cell trim reach at ss_cold, ff_hot, sf and fs
     make mismatch-crossing # outside CI: the slow crossings with the load step and with ripple on 30 mismatch samples at both temperature ends
+    make mismatch-brownout # outside CI: the brown-out return on the flat one-cell top, 30 mismatch samples at both temperature ends
     make margins          # outside CI: the bias-good detector's release ratio and supply-check levels in the whole core, 30 samples, on the schematic
     make stress           # outside CI: device voltages of the two-cell part at 9 V, junctions with the cells 0.4 V apart, off-switch leakage
     make compare-reduced  # outside CI: Magic's whole divider against the reduced one at tt and ss_cold
@@ -134,7 +138,7 @@ code 16 and 27 C, with the start of its slow window, and returns the code:
 
 ## Results
 
-From `signoff run signoff/ascul.toml` on 2026-12-25, with all six leaves
+From `signoff run signoff/ascul.toml` on 2026-12-26, with all six leaves
 (ascul_startup, ascul_bias, ascul_prereg, ascul_divider, ascul_bgood and
 ascul_trip) extracted from their layout (capacitance only, the divider
 reduced as the design notes describe). Every row runs on that netlist, at
@@ -150,45 +154,45 @@ ascul_uvlo2, with SENSE swept and the tap at half of it.
 | Row | Limit | tt | All five corners |
 |---|---|---|---|
 | function_typical, function | 2 edges | 2 | 2 |
-| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.021, 3.011, 3.010 V | 2.982 to 3.034 V |
-| rise_untrimmed | 2.55 to 3.45 V | 3.010 V | 2.858 to 3.163 V |
-| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.891 to 3.159 V | |
-| hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.329, 0.328, 0.327 V | 0.313 to 0.335 V |
-| trim_range_down | at least 16% | 17.87% | 17.86 to 17.89% |
+| rise_trimmed at -40, 27, 85 C | 2.85 to 3.15 V | 3.022, 3.011, 3.011 V | 2.982 to 3.034 V |
+| rise_untrimmed | 2.55 to 3.45 V | 3.011 V | 2.859 to 3.163 V |
+| rise_untrimmed_mismatch, 30 samples | 2.55 to 3.45 V | 2.880 to 3.163 V | |
+| hysteresis_trimmed at -40, 27, 85 C | 0.25 to 0.35 V | 0.329, 0.328, 0.327 V | 0.313 to 0.336 V |
+| trim_range_down | at least 16% | 17.87% | 17.86 to 17.88% |
 | trim_range_up | at least 16% | 16.70% | 16.68 to 16.73% |
 | trim_step_max | at most 1.5% | 1.19% | 1.17 to 1.20% |
 | trim_step_min | at least 0.5% | 1.09% | 1.08 to 1.10% |
-| ramp_held_low | at least 2.80 V | 3.073 V | 3.043 to 3.136 V |
+| ramp_held_low | at least 2.80 V | 3.074 V | 3.045 to 3.141 V |
 | ramp_high_by_3v3 | at least 3.0 V | 3.300 V | 3.300 V |
 | ramp_bias_start | at least 0.05 uA | 0.246 uA | 0.173 to 0.327 uA |
-| fall_delay | at most 20 us | 1.03 us | 0.81 to 1.30 us |
+| fall_delay | at most 20 us | 1.07 us | 0.83 to 1.36 us |
 | quiescent | at most 8 uA | 3.10 uA | |
 | quiescent_budget (own row) | at most 3.15 uA | 3.10 uA | |
-| prereg_stability | at least 45 deg | 71.4 deg | 70.9 to 72.5 deg |
-| model_agreement | at most 20 mV | 4.89 mV | 4.50 to 5.31 mV |
+| prereg_stability | at least 45 deg | 71.5 deg | 71.0 to 72.6 deg |
+| model_agreement | at most 20 mV | 4.89 mV | 4.49 to 5.30 mV |
 | ripple_immunity (stretch) | 0 edges | 0 | 0 |
-| prereg_rejection (stretch) | at least 26 dB | 29.8 dB | 29.3 to 30.5 dB |
-| gating_fast_edge (own row) | at most 0.3 V | 5.6 mV | 4.6 to 6.7 mV |
-| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 4.4 to 5.3 mV |
+| prereg_rejection (stretch) | at least 26 dB | 29.8 dB | 29.2 to 30.4 dB |
+| gating_fast_edge (own row) | at most 0.3 V | 8.1 mV | 6.5 to 9.7 mV |
+| gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 6.3 to 7.1 mV |
 | function_mismatch (own row), 30 samples at -40 and 85 C | 2 edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
 | hold_mismatch (own row), same samples | 2 BGOK edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
 | load_step (own row), 0.4 V/ms crossings, 50 mV load step | 2 edges | 2 | 2 |
 | crossing_ripple (own row), same crossings, 50 mV of ripple at 100 kHz, four phases | 2 edges | 2 | 2 |
-| search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.021, 3.011, 3.010 V | 2.985 to 3.034 V |
-| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.976 to 3.036 V | |
+| search_rise_trimmed at -40, 27, 85 C, code from the trim search | 2.85 to 3.15 V | 3.022, 3.011, 3.011 V | 2.985 to 3.034 V |
+| search_rise_trimmed_mismatch (own row), 30 samples at -40 and 85 C | 2.85 to 3.15 V | 2.978 to 3.037 V | |
 | logic_bench, 1812 one-cell and 2153 two-cell cases in Icarus | 0 failures | 0 | |
 | logic_reset | 0 unknown outputs | 0 | |
 | flow_setup_slow, flow_hold_slow, 5% derate | at least 0 ns | 9.394, 0.582 ns | |
 | flow_setup_fast, flow_hold_fast, 5% derate | at least 0 ns | 9.812, 0.204 ns | |
 | flow_route | 0 violations | 0 | |
-| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.013, 5.990, 5.988 V | 5.983 to 6.041 V |
-| hysteresis_trimmed_2cell at -40, 27, 85 C | 0.50 to 0.70 V | 0.619, 0.616, 0.614 V | 0.609 to 0.630 V |
+| rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.013, 5.990, 5.989 V | 5.984 to 6.042 V |
+| hysteresis_trimmed_2cell at -40, 27, 85 C | 0.50 to 0.70 V | 0.620, 0.616, 0.615 V | 0.610 to 0.630 V |
 | function_2cell, function_tap_high_2cell, function_tap_low_2cell | 2 edges | 2 | 2 |
-| fall_delay_2cell, 6.4 to 5.0 V in 1 us | at most 20 us | 2.45 us | 1.84 to 2.79 us |
-| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.180 V | 6.180 to 6.296 V |
-| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.046, 6.023, 6.021 V | 5.983 to 6.046 V |
-| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.814 to 6.356 V | |
-| model_agreement_2cell | at most 20 mV | 6.02 mV | 5.71 to 6.44 mV |
+| fall_delay_2cell, 6.4 to 5.0 V in 1 us | at most 20 us | 2.48 us | 1.86 to 2.85 us |
+| ramp_held_low_2cell, 0 to 7.2 V in 100 us | at least 5.60 V | 6.183 V | 6.183 to 6.304 V |
+| search_rise_trimmed_2cell at -40, 27, 85 C | 5.70 to 6.30 V | 6.047, 6.024, 6.022 V | 5.984 to 6.047 V |
+| rise_untrimmed_2cell_mismatch, 30 samples | 5.5361 to 6.5889 V | 5.796 to 6.367 V | |
+| model_agreement_2cell | at most 20 mV | 6.01 mV | 5.66 to 6.44 mV |
 | load_step_2cell, crossing_ripple_2cell (own rows), twice the levels, rate, drop and ripple | 2 edges | 2 | 2 |
 
 The ss_cold corner runs at -40 C and ff_hot at 85 C. The trimmed rows take
@@ -196,8 +200,8 @@ the code found at 27 C and are read again at both temperature ends. The
 logic's rows stand at one corner, because an Icarus run and the flow's own
 Liberty corners do not depend on the analog corner. The two-cell untrimmed
 threshold lies inside the two-cell trim reach on every sample at tt, and on
-30, 30, 28 and 29 of 30 samples at ss_cold, ff_hot, sf and fs (`make
-share-2cell`, 2026-12-25). The routed trim search is
+30, 30, 28 and 28 of 30 samples at ss_cold, ff_hot, sf and fs (`make
+share-2cell`, 2026-12-26). The routed trim search is
 214 cells of sky130_fd_sc_hd on a 4832 um2 die, at 50 MHz. Thresholds
 are read quasi-statically, 0.5 mV/us through a window that must prove itself,
 as the design notes describe.
@@ -209,29 +213,35 @@ doc/curves_tt.png` after a signoff run.
 
 ## Layout
 
-`signoff run signoff/ascul_core.toml` (2026-12-25) finds no drc error and an
+`signoff run signoff/ascul_core.toml` (2026-12-26) finds no drc error and an
 lvs match in each of the six leaves, and holds each block alone to a row of its own.
 
 | Cell | Area | Wiring capacitance | Block row, five corners |
 |---|---|---|---|
 | ascul_startup | 1355 um2 | 145.4 fF | I_B reached on a 0 to 3.6 V ramp, 0.161 to 0.363 uA (0.13 to 0.42) |
 | ascul_bias | 2766 um2 | 42.7 fF | I_B 0.161 to 0.363 uA (0.13 to 0.42) |
-| ascul_prereg | 4048 um2 | 230.8 fF | VREG 2.014 to 2.415 V (1.8 to 2.5) |
+| ascul_prereg | 4048 um2 | 230.8 fF | VREG 2.013 to 2.415 V (1.8 to 2.5) |
 | ascul_divider | 24674 um2 | 1515.8 fF | VBAT/TRIP at code 16, 2.7801 to 2.7805 (2.766 to 2.796); SENSE/TRIP of the two-cell strap, 5.5884 to 5.5894 (5.578 to 5.609) |
-| ascul_trip | 3003 um2 | 208.5 fF | switching point less NBIAS, +2.3 to +3.6 mV (-8 to +13) |
+| ascul_trip | 3788 um2 | 283.7 fF | switching point less NBIAS, +2.4 to +3.7 mV (-8 to +13) |
 | ascul_bgood | 8194 um2 | 844.8 fF | release on a VREG ramp, 1.395 to 2.018 V (1.25 to 2.10); each sink over the reference, 0.0313 to 0.0335 (0.028 to 0.036); 0.235 uA at tt (0.10 to 0.25) |
-| ascul_uvlo | 60568 um2 (226 x 268 um) | 3081.4 fF | flat top's rising threshold at code 16, 2.858 to 3.163 V (2.55 to 3.45), 0.34 to 0.41 mV from the extracted leaves (at most 5) |
-| ascul_uvlo2 | 60568 um2 (226 x 268 um) | 3146.9 fF | the same on SENSE, 5.751 to 6.366 V (5.5361 to 6.5889), 0.66 to 0.81 mV from the extracted leaves (at most 5) |
+| ascul_uvlo | 60568 um2 (226 x 268 um) | 3156.3 fF | flat top's rising threshold at code 16, 2.858 to 3.163 V (2.55 to 3.45), 0.30 to 0.40 mV from the extracted leaves (at most 5); OUT on the return from a brown-out, 0.24 to 0.96 mV (at most 0.3 V) |
+| ascul_uvlo2 | 60568 um2 (226 x 268 um) | 3221.8 fF | the same on SENSE, 5.751 to 6.366 V (5.5361 to 6.5889), 0.58 to 0.79 mV from the extracted leaves (at most 5); OUT on the return from a brown-out, read on the tap, 0.24 to 0.96 mV (at most 0.3 V) |
 
 The two tops are assembled from the six drawn leaves with the wiring between
 them, their straps and their pins, and `signoff run signoff/ascul_top.toml`
-(2026-12-25) judges them flat: no drc error, an lvs match, a LEF abstract
+(2026-12-26) judges them flat: no drc error, an lvs match, a LEF abstract
 (build/lef/, written by scripts/write_lef.py in `make layout`) that covers all
 their metal, the rows above at the five corners, and the planted assembly
-fault (an open strap from EA to PG) caught by lvs. They are never listed in
+fault (an open strap from EA to PG) caught by lvs. The brown-out rows
+(brownout_return and brownout_return_2cell, our own) trim the flat top,
+settle it with OUT high, let VBAT fall in 1 us to 0 or 0.4 V for 50 us and
+bring it back at 36 mV/us or in 1 us, and read OUT's peak while VBAT (the
+tap) climbs from 1.2 to 2.80 V. On 30 mismatch samples at tt, ss_cold and
+ff_hot, each at -40 and 85 C, the one-cell row reads 1.93 mV at most (`make
+mismatch-brownout`, 2026-12-26). They are never listed in
 signoff/ascul.toml, whose rows run on the extracted leaves. The wiring
 capacitance of a top is that of its flat extraction with the divider's
-chains merged, as the benches simulate it (3219 and 3234 fF before).
+chains merged, as the benches simulate it (3293 and 3309 fF before).
 
 ![ascul_bias](doc/layout_ascul_bias.png) ![ascul_prereg](doc/layout_ascul_prereg.png)
 
@@ -260,5 +270,5 @@ with SIGNOFF PASS for ascul, ascul_core and ascul_top. The slow-crossing
 benches and the two-cell benches run at all five corners. What is not built
 yet, and every figure not met, is listed in signoff/pending, which `make
 test` prints at the end: the detector's release at ss_cold, -40 C, 2.027 V
-of VBAT (release bench on the extracted core, 2026-12-25), 27 mV above the
+of VBAT (release bench on the extracted core, 2026-12-26), 27 mV above the
 2.0 V that the plan gives, after five attempts that the design notes record.
