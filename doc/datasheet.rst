@@ -32,7 +32,7 @@ Port           Direction Level                Function
 VBAT           supply    0 to 4.5 V           cell voltage, the only supply
 VSS            ground    0 V
 OUT            output    VSS or VBAT          high when VBAT is good, for a 2 pF load
-TRIM4 to TRIM0 input     VSS or VBAT, static  threshold code, 16 untrimmed, higher is higher
+TRIM4 to TRIM0 input     VSS or VBAT, static  threshold code, held from power-up, 16 untrimmed, higher is higher
 ============== ========= ==================== ===========================================
 
 Operation
@@ -108,7 +108,7 @@ quiescent_budget (own row)               at most 3.15 uA  3.10 uA          tt   
 prereg_stability, phase margin           at least 45 deg  71.0 deg         fs, 71.0 to 72.6               extracted core
 model_agreement, both edges              at most 20 mV    5.30 mV          fs, 4.49 to 5.30               model against extracted core
 ripple_immunity (stretch)                0 extra edges    0                every corner                   extracted core
-prereg_rejection (stretch)               at least 26 dB   29.22 dB         ss_cold, 29.22 to 30.43        extracted core
+prereg_rejection (stretch)               at least 26 dB   29.22 dB         ss_cold, 29.22 to 30.43        extracted leaves; fails on the assembled top at ss_cold, where the top's wiring couples VBAT into VREG
 gating_fast_edge (own row)               at most 0.3 V    9.7 mV           ss_cold, 6.5 to 9.7 mV         extracted core
 gating_fast_edge_mismatch, 30 samples    at most 0.3 V    7.1 mV           ff_hot sample 18               extracted core
 function_mismatch (own row)              exactly 2        2                180 runs, see below            extracted core
@@ -187,13 +187,17 @@ VBAT           met5   strap x 0 to 226, y 264.5      the cell, along the top edg
                       to 267.5
 OUT            met4   x 170.43 to 171.03, bottom     high when VBAT is good, drives 2 pF
                       edge, 1 um deep
-TRIM0          met4   x 156.485 to 157.085, top edge threshold code, static, VBAT domain
+TRIM0          met4   x 156.485 to 157.085, top edge threshold code, static, VBAT domain, held from power-up
 TRIM1          met4   x 159.485 to 160.085, top edge
 TRIM2          met4   x 162.485 to 163.085, top edge
 TRIM3          met4   x 165.485 to 166.085, top edge
 TRIM4          met4   x 168.485 to 169.085, top edge
 SENSE          met4   x 107.64 to 108.24, top edge   ascul_uvlo2 only: the pack top
 ============== ====== ============================== ========================================
+
+The code must be on the TRIM pins, at VBAT level, whenever VBAT is up; pins
+that read low until the SoC is powered let OUT rise at code 0's threshold,
+under 2.80 V.
 
 Straps inside the macros: ascul_uvlo joins SENSE and the string's top TOP
 to VBAT, RANGE to VSS and the error path's output EA to the pass gate PG;
@@ -373,7 +377,7 @@ VBAT           supply    0 to 4.5 V            tap between the cells, the only s
 SENSE          input     0 to 8.4 V, 9 V max   pack top, drives the divider only
 VSS            ground    0 V                   pack bottom
 OUT            output    VSS or VBAT           high when the pack is good, for a 2 pF load
-TRIM4 to TRIM0 input     VSS or VBAT, static   threshold code, as in one-cell use
+TRIM4 to TRIM0 input     VSS or VBAT, static   threshold code, held from power-up, as in one-cell use
 ============== ========= ===================== ===========================================
 
 Inside ascul_uvlo2 the string's top node TOP is left to the pre-divider, and
@@ -599,7 +603,8 @@ run of the Drawn cells section.
        a current mirror into sixteen pass units.
      - prereg_output on the extracted pre-regulator alone, 2.013 to 2.415 V.
        prereg_stability 71.0 to 72.6 degrees, prereg_rejection 29.22 dB or
-       more up to 100 kHz.
+       more up to 100 kHz on the extracted leaves; it fails on the assembled
+       top at ss_cold, where the top's wiring couples VBAT into VREG.
    * - 2.5 uA bias and about 12 uA in all.
      - I_B 0.246 uA at tt, 3.10 uA in all, of which the bias-good detector
        takes 0.235 uA with its copy of I_B at a quarter.

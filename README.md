@@ -74,7 +74,7 @@ Both tops are hard macros of 226 x 268 um with the same floorplan and pins
 | VBAT | supply | 0 to 4.5 V | cell voltage, the only supply |
 | VSS | ground | 0 V | |
 | OUT | output | VSS or VBAT | high when VBAT is good, drives a 2 pF load-switch gate |
-| TRIM4 to TRIM0 | input | VSS or VBAT, static | threshold code, 16 is the untrimmed mid code, a higher code gives a higher threshold |
+| TRIM4 to TRIM0 | input | VSS or VBAT, static, held from power-up | threshold code, 16 is the untrimmed mid code, a higher code gives a higher threshold |
 
 ascul_uvlo2 has the same TRIM pins, and these:
 
@@ -171,7 +171,7 @@ ascul_uvlo2, with SENSE swept and the tap at half of it.
 | prereg_stability | at least 45 deg | 71.5 deg | 71.0 to 72.6 deg |
 | model_agreement | at most 20 mV | 4.89 mV | 4.49 to 5.30 mV |
 | ripple_immunity (stretch) | 0 edges | 0 | 0 |
-| prereg_rejection (stretch) | at least 26 dB | 29.8 dB | 29.2 to 30.4 dB |
+| prereg_rejection (stretch), met on the extracted leaves; fails on the assembled top at ss_cold, where the top's wiring couples VBAT into VREG | at least 26 dB | 29.8 dB | 29.2 to 30.4 dB |
 | gating_fast_edge (own row) | at most 0.3 V | 8.1 mV | 6.5 to 9.7 mV |
 | gating_fast_edge_mismatch (own row), ff_hot, 30 samples | at most 0.3 V | | 6.3 to 7.1 mV |
 | function_mismatch (own row), 30 samples at -40 and 85 C | 2 edges | 2 on every sample | 2 on every sample at tt, ss_cold, ff_hot |
