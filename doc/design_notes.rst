@@ -759,7 +759,12 @@ that the well rows hold R_PRE only. First-metal tracks over the bodies are
 numbered per row at a 0.7 um pitch. The half unit of the hysteresis section is
 a pair of units in parallel. The trim switches sit in one well on TOP above
 the array, and the hysteresis switch, the range switch and the tap capacitor
-beside the array's trunks.
+beside the array's trunks. Each of these three has an n+ implant of its own,
+its diffusion grown by 0.125 um on every side (nsd.5a of the kit's rules).
+The KLayout deck that the sign-off command runs does not check that
+enclosure; a KLayout query of implant over diffusion and tap, run on all
+eight GDS of ``make gds`` on 2026-12-27, found no edge of nsdm or psdm under
+0.125 um from the diffusion or tap it covers.
 
 The bias's 1:4 NMOS pair is drawn as dummy A A B A A dummy, with its sources
 to one side and its drains to the other. The PMOS mirror is dummy XMP1 XMP2
