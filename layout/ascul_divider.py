@@ -345,7 +345,7 @@ def draw(layout):
         x[side] += length + 4.0 if side == "left" else -4.0
     low = min(unit["left"][1] for unit in placed.values()) - 1.6
     ptap = tap(canvas, channel("left", vss) - 0.3, low - 0.6, channel("right", vss) + 0.3, low, "p")
-    # n+ implant a switch, its diffusion grown by the enclosure of nsd.5a
+    # n+ implant a device (both switches and the capacitor), its diffusion grown by the enclosure of nsd.5a
     for unit in placed.values():
         canvas.box("nsdm", *grow(unit["diff"], 0.125))
     for side in ("left", "right"):
